@@ -1,0 +1,135 @@
+kowtrim_lna trim search at one sample
+.include $ROOT/spice/lna_core.spice
+.include $ROOT/spice/kowtrim_lna.spice
+
+.param ctrim=8 itrim=8
+
+* supplies and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+ven en 0 {vdd}
+
+* trim pins from the two codes
+vct3 ct3 0 {vdd*floor(ctrim/8)}
+vct2 ct2 0 {vdd*(floor(ctrim/4)-2*floor(ctrim/8))}
+vct1 ct1 0 {vdd*(floor(ctrim/2)-2*floor(ctrim/4))}
+vct0 ct0 0 {vdd*(ctrim-2*floor(ctrim/2))}
+vit3 it3 0 {vdd*floor(itrim/8)}
+vit2 it2 0 {vdd*(floor(itrim/4)-2*floor(itrim/8))}
+vit1 it1 0 {vdd*(floor(itrim/2)-2*floor(itrim/4))}
+vit0 it0 0 {vdd*(itrim-2*floor(itrim/2))}
+
+* 50 ohm source and load
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 kowtrim_lna
+rload rfout 0 50
+
+.control
+set num_threads=1
+save vdd#branch v(rfin) vsrc#branch
+
+* Results are kept in shell variables, because every analysis opens a new plot and hides the vectors of the last.
+* Each measure starts from zero, because a failed measure keeps its old value.
+
+* reset codes, supply current from a short transient so that a failed operating point can't pass unseen
+alterparam ctrim = 8
+alterparam itrim = 8
+reset
+tran 1n 300n 0 1n
+let idd = -vdd#branch
+let idd_avg = 0
+meas tran idd_avg avg idd from=250n to=300n
+set idd_reset = "$&idd_avg"
+ac lin 181 1.4e9 2.3e9
+let zin = v(rfin)/(-vsrc#branch)
+let reactance = imag(zin)
+let reflection = db((zin-50)/(zin+50))
+let s11 = 0
+meas ac s11 find reflection at=1.8e9
+echo "s11_untrim_db = $&s11"
+
+* scan every capacitor code for the resonance nearest 1.8 GHz
+set ccode_best = 8
+set error_best = 1e12
+foreach ccode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam ctrim = $ccode
+  reset
+  ac lin 181 1.4e9 2.3e9
+  let reactance = imag(v(rfin)/(-vsrc#branch))
+  let f_try = 0
+  meas ac f_try when reactance=0 rise=1
+  let error = abs(f_try - 1.8e9)
+  if error < $error_best
+    set error_best = "$&error"
+    set ccode_best = $ccode
+  end
+end
+alterparam ctrim = $ccode_best
+
+* bias code from the linear DAC, I = Iunit*(24 + code), then the best of its neighbours
+let guess = floor(32*13.3e-3/$idd_reset - 24 + 0.5)
+set icode_guess = "$&guess"
+let candidates = vector(3) + guess - 1
+set icode_best = 8
+set error_best = 1e12
+foreach icode $&candidates
+  if $icode >= 0
+    if $icode <= 15
+      alterparam itrim = $icode
+      reset
+      tran 1n 300n 0 1n
+      let idd = -vdd#branch
+      let idd_avg = 0
+      meas tran idd_avg avg idd from=250n to=300n
+      let error = abs(idd_avg - 13.3e-3)
+      if error < $error_best
+        set error_best = "$&error"
+        set icode_best = $icode
+      end
+    end
+  end
+end
+if $icode_guess > 15
+  echo "bias code saturated at 15, the linear estimate was $icode_guess"
+end
+if $icode_guess < 0
+  echo "bias code saturated at 0, the linear estimate was $icode_guess"
+end
+
+* check at the chosen codes
+alterparam itrim = $icode_best
+reset
+tran 1n 300n 0 1n
+let idd = -vdd#branch
+let idd_avg = 0
+meas tran idd_avg avg idd from=250n to=300n
+set idd_trim = "$&idd_avg"
+ac lin 181 1.4e9 2.3e9
+let zin = v(rfin)/(-vsrc#branch)
+let reactance = imag(zin)
+let reflection = db((zin-50)/(zin+50))
+let f_trim = 0
+meas ac f_trim when reactance=0 rise=1
+let s11 = 0
+meas ac s11 find reflection at=1.8e9
+let f_res_error = (f_trim/1.8e9 - 1)*100
+echo "s11_trim_db = $&s11"
+echo "f_res_error_pct = $&f_res_error"
+
+* reset codes again, which must give the same chip
+alterparam ctrim = 8
+alterparam itrim = 8
+reset
+tran 1n 300n 0 1n
+let idd = -vdd#branch
+let idd_avg = 0
+meas tran idd_avg avg idd from=250n to=300n
+let bias_error = ($idd_trim/13.3e-3 - 1)*100
+let repeat_delta = (idd_avg/$idd_reset - 1)*100
+echo "bias_error_pct = $&bias_error"
+echo "repeat_idd_delta_pct = $&repeat_delta"
+echo "ctrim_code = $ccode_best"
+echo "itrim_code = $icode_best"
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of kowtrim_lna was reviewed before design work by reading and hand calculation, with no simulation. Each
+finding below gives the failing case, its severity, the fix taken in the design and the test or run that covers it.
+Where the cover is not built yet, the finding says so, and signoff/pending lists the missing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With Qs = 2 the input loop has about 200 ohm of reactance, so S11 stays under -8 dB until Cin is off by about
+       20%. Every code meets -8 dB at every corner, so the S11 rows cannot show that the trim works.
+     - serious
+     - The trim bench prints the input resonance after trim, held by the project's row resonance_trimmed at ±1% of
+       1.8 GHz. The CTRIM bit-reversal fault aims at that row.
+     - Trim bench, row resonance_trimmed. The CTRIM fault is pending until the row is met at every corner.
+   * - R2
+     - M1's gate-drain overlap counts about twice through the cascode, so a gate sized from Cgs alone resonates near
+       1.5 GHz with a real part of 31 to 37 ohm.
+     - serious
+     - W1 was set from the gate's whole capacitance at 1.8 GHz in an AC run of lna_stage1 loaded by M2 and the tank
+       (0.54 pF at 320 um). Lg and Ls were set from the simulated input impedance with the bank, the switches and the
+       estimated wire loads in place.
+     - Sparam bench, f_res_mhz at the reset codes. Row s21.
+   * - R3
+     - The cascode, tank, M3 and Rd take 0.17 to 0.35 of F - 1 at typical, not 0.10, which puts NF at 4.2 to 4.7 dB
+       at ss_1v08_85c.
+     - serious
+     - Budget 0.25 at typical. Stage 1's transconductance is kept high so that the tank's resistance stays low.
+     - Rows nf and nf_tt_stretch, with the contributions in the noise bench's log.
+   * - R4
+     - A noisy 50 ohm load adds 0.04 to 0.09 to F, so the figure is not the two-port noise figure.
+     - moderate
+     - The load has noisy=0. The source is noiseless too, and its 290 K noise is added in the figure, because an
+       instance temperature on an ngspice 45 resistor is offset by TNOM.
+     - Test test_noise_figure_of_pad, a matched pad in the noise bench's form whose noise figure equals its loss.
+   * - R5
+     - A gain split counted from LNA_IN gives 26 dB of S21 and an IIP3 near -14 dBm.
+     - serious
+     - Gains count from RFIN, about 13 dB to TANK and 2 dB in M3.
+     - Sparam and function benches. The model bench and rows iip3 and model_s21 are pending.
+   * - R6
+     - Rb3 tied to VDD moves the model's IIP3 by only 1 to 2 dB and would not fail iip3.
+     - serious
+     - The model's planted fault is Rq drawn ten times too large.
+     - Pending, the fault needs the model.
+   * - R7
+     - With a -30 dBm tone the supply current carries about ±7% of ripple, so a 5% start-up band never holds.
+     - serious
+     - Start-up is measured in its own transient with no signal at a coarse step. The gain window is a second
+       transient from the enabled state.
+     - Function bench, row startup.
+   * - R8
+     - K was checked only with ITRIM at reset. ITRIM 15 can take K below 1 at ff_1v32_m40c.
+     - moderate
+     - The sparam bench sweeps CTRIM and ITRIM each at 0, 8 and 15 and takes the worst K and Delta of all nine runs.
+     - Rows rollett_k and rollett_delta.
+   * - R9
+     - A resonance that needs code 17 written into four bits sets code 1 and puts the resonance 6.5% high.
+     - moderate
+     - The bank spans about +11% to -5.5% of the resonance from code 0 to 15, and the search takes only codes 0 to 15.
+       The Python trim procedure will clamp and report saturation.
+     - Trim bench at ss_1v08_85c. The synthetic Touchstone case for the procedure is pending with the procedure.
+   * - R10
+     - At ss_1v08_85c S21 falls to about 10.7 dB from a 14 dB typical budget.
+     - moderate
+     - Rq and Rd are rsil, whose temperature coefficient offsets its bcs spread at 85 C.
+     - Row s21.
+   * - R11
+     - An extracted core with about 250 devices makes a fine-step 1.1 us transient take about 10 minutes.
+     - moderate
+     - The fine-step transient covers only the gain window, and start-up runs at a coarse step with no tone.
+     - The signoff run's wall time, recorded in the README with the run that made it.
+   * - R12
+     - A trim check that drew a new mismatch sample would compare two chips' mirrors and fail bias_trimmed on about
+       40% of samples.
+     - moderate
+     - Every measurement of one sample runs in one ngspice run, which keeps its mismatch across alterparam and reset.
+     - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice.

@@ -1,0 +1,1 @@
+"""kowtrim_lna design code"""
