@@ -1,12 +1,22 @@
-# kowtrim_lna build and test targets
+# kowtrim_lna build, simulation and test targets
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_stage1 cap_bank bias_dac lna_stage2
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIG := signoff/kowtrim_lna.toml
+BENCHES := function sparam noise power trim
+TYPICAL := tt_1v20_27c
 PYTHON ?= python3
 
-.PHONY: netlist sim test pytest signoff pending clean
+.PHONY: setup netlist sim test pytest signoff pending clean
+
+# Install the Python packages once, then only when the list changes
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -16,6 +26,30 @@ build/schematic/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/schematic $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "missing symbol in $<"; rm -f $@; exit 1; }
+
+# Run every bench at the typical corner and print its rows
+sim: setup netlist
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(TYPICAL)"; \
+		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0 || exit 1; \
+	done
+	@for bench in $(BENCHES); do cat build/signoff/kowtrim_lna.sim.$$bench/spec/table.md; echo; done
+
+pytest: setup
+	$(PYTHON) -m pytest
+
+signoff: setup netlist
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Run the tests and the whole sign-off, then print what is still open
+test: setup netlist
+	$(PYTHON) -m pytest
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

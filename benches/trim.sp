@@ -49,10 +49,29 @@ let s11 = 0
 meas ac s11 find reflection at=1.8e9
 echo "s11_untrim_db = $&s11"
 
-* scan every capacitor code for the resonance nearest 1.8 GHz
-set ccode_best = 8
+* bisect the capacitor code, since a higher code lowers the resonance
+set low = 0
+set high = 15
+foreach step 1 2 3 4
+  let middle = floor(($low + $high)/2)
+  set middle = "$&middle"
+  alterparam ctrim = $middle
+  reset
+  ac lin 181 1.4e9 2.3e9
+  let reactance = imag(v(rfin)/(-vsrc#branch))
+  let f_try = 0
+  meas ac f_try when reactance=0 rise=1
+  if f_try > 1.8e9
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+
+* take the nearer of the two codes left
+set ccode_best = $low
 set error_best = 1e12
-foreach ccode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach ccode $low $high
   alterparam ctrim = $ccode
   reset
   ac lin 181 1.4e9 2.3e9

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Type out bias_dac.sch from its device table"""
+import argparse
+import json
+import os
+
+parser = argparse.ArgumentParser(description=__doc__)
+parser.add_argument('--params', help='JSON file of sizes that override the chosen ones')
+parser.add_argument('--output', default=os.path.join(os.path.dirname(os.path.abspath(__file__)), 'bias_dac.sch'))
+arguments = parser.parse_args()
+
+# chosen sizes
+P = {"pu_w": 8, "pu_l": 2, "cas_w": 4, "cas_l": 0.3, "rep1_w": 2.765, "rep3_w": 2.49, "rf1": [0.5, 12], "rf3": [0.5, 16]}
+if arguments.params:
+    P.update(json.load(open(arguments.params)))
+OUT = arguments.output
+
+def g(key, default):
+    return P.get(key, default)
+
+# sizes (tunable from the json)
+unit_w = g('unit_w', 1.0)       # DAC unit finger width, um
+unit_l = g('unit_l', 4.0)
+sw_w = g('sw_w', 0.5)           # switch finger width
+pu_w = g('pu_w', 2.0)           # PMOS unit finger width
+pu_l = g('pu_l', 1.0)
+n_pd = g('n_pd', 16)            # PMOS diode fingers
+n_p1 = g('n_p1', 15)
+n_p3 = g('n_p3', 30)
+rep1_w = g('rep1_w', 2.5)
+rep3_w = g('rep3_w', 2.0)
+rf1 = g('rf1', (0.5, 20.0))     # rppd w, l
+rf3 = g('rf3', (0.5, 20.0))
+cf1 = g('cf1', (30.0, 30.0))    # cap_cmim w, l
+cf3 = g('cf3', (30.0, 30.0))
+reasons = g('reasons', {})
+cascode = g('cascode', True)
+vc_off = g('vc_off', True)
+cas_w = g('cas_w', 2.0)
+cas_l = g('cas_l', 0.13)
+rcb = g('rcb', (0.5, 150.0))
+
+def um(x):
+    s = ('%.4f' % x).rstrip('0').rstrip('.')
+    return s + 'u'
+
+NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
+PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
+RPPD = 'sg13g2_pr/rppd.sym'
+CMIM = 'sg13g2_pr/cap_cmim.sym'
+RHIGH = 'sg13g2_pr/rhigh.sym'
+PIN_OFF = {
+    NMOS: {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
+    PMOS: {'D': (20, 30), 'G': (-20, 0), 'S': (20, -30), 'B': (20, 0)},
+    RPPD: {'P': (0, -30), 'M': (0, 30)},
+    RHIGH: {'P': (0, -30), 'M': (0, 30)},
+    CMIM: {'P': (0, -30), 'M': (0, 30)},
+}
+
+devices = []
+
+def mos(name, sym, x, y, d, gt, s, b, w, l, ng, why):
+    devices.append(dict(name=name, sym=sym, x=x, y=y, pins={'D': d, 'G': gt, 'S': s, 'B': b},
+                        attr=f'name={name} l={um(l)} w={um(w)} ng={ng} m=1 model={os.path.basename(sym)[:-4]} spiceprefix=X',
+                        why=why))
+
+def res(name, x, y, a, b, w, l, why):
+    devices.append(dict(name=name, sym=RPPD, x=x, y=y, pins={'P': a, 'M': b},
+                        attr=f'name={name} w={um(w)} l={um(l)} model=rppd body=VSS spiceprefix=X b=0 m=1',
+                        why=why))
+
+def cap(name, x, y, a, b, w, l, why):
+    devices.append(dict(name=name, sym=CMIM, x=x, y=y, pins={'P': a, 'M': b},
+                        attr=f'name={name} model=cap_cmim w={um(w)} l={um(l)} m=1 spiceprefix=X',
+                        why=why))
+
+R = reasons.get
+
+# enable buffers
+mos('MPE1', PMOS, 0, -1300, 'ENB', 'EN', 'VDD', 'VDD', 1.0, 0.13, 1, 'minimum inverter, drives only gates')
+mos('MNE1', NMOS, 0, -1100, 'ENB', 'EN', 'VSS', 'VSS', 0.5, 0.13, 1, 'minimum inverter')
+mos('MPE2', PMOS, 900, -1300, 'ENI', 'ENB', 'VDD', 'VDD', 1.0, 0.13, 1, 'minimum inverter, drives MSF and MOFFP')
+mos('MNE2', NMOS, 900, -1100, 'ENI', 'ENB', 'VSS', 'VSS', 0.5, 0.13, 1, 'minimum inverter')
+
+# reference diode and its shutdown
+mos('MREF', NMOS, 0, -600, 'IREF', 'IREF', 'VSS', 'VSS', 32 * unit_w, unit_l, 32,
+    '32 DAC units, so 50 uA sets 1.56 uA a unit\nand code 8 copies IREF 1:1, L=4u for matching')
+mos('MOFFR', NMOS, 900, -600, 'IREF', 'ENB', 'VSS', 'VSS', 2.0, 0.13, 1,
+    'sinks the 50 uA at about 20 mV when disabled')
+
+# binary DAC: unit sources and their drain switches
+x = 0
+for tag, count, gate in (('F', 24, 'ENI'), ('0', 1, 'ITRIM0'), ('1', 2, 'ITRIM1'), ('2', 4, 'ITRIM2'), ('3', 8, 'ITRIM3')):
+    node = 'NU' + tag
+    what = '24 fixed units, the offset of 24 + code' if tag == 'F' else f'{count} unit{"s" if count > 1 else ""} for ITRIM{tag}'
+    mos('MU' + tag, NMOS, x, 100, node, 'IREF', 'VSS', 'VSS', count * unit_w, unit_l, count,
+        what + '\nunit 1u/4u: 2.2% sigma a unit, moderate inversion')
+    mos('MS' + tag, NMOS, x, -200, 'SUM', gate, node, 'VSS', count * sw_w, 0.13, count,
+        'one 0.5u finger a unit, so every unit\nsees the same switch drop')
+    x += 900
+
+# common cascode and its bias stack
+mos('MCAS', NMOS, 4500, -200, 'PG', 'VC', 'SUM', 'VSS', 16 * cas_w, cas_l, 16,
+    'holds SUM near the diode voltage of MREF,\nso the DAC ratio stays within 2% over VDD;\n16 copies of MC2')
+mos('MPC', PMOS, 4500, -1300, 'VC', 'PG', 'VDD', 'VDD', pu_w, pu_l, 1,
+    'one PMOS unit: IDAC/16 into the stack')
+mos('MENC', PMOS, 5400, -1300, 'RT', 'ENB', 'VDD', 'VDD', 0.5, 0.13, 1, 'cuts RCB when disabled')
+devices.append(dict(name='RCB', sym=RHIGH, x=5400, y=-1050, pins={'P': 'RT', 'M': 'VC'},
+                    attr=f'name=RCB w={um(rcb[0])} l={um(rcb[1])} model=rhigh body=VSS spiceprefix=X b=0 m=1',
+                    why='about 440k: 1 uA start-up current,\nwithout it VC and the DAC can rest at zero'))
+mos('MC2', NMOS, 4500, -800, 'VC', 'VC', 'YB', 'VSS', cas_w, cas_l, 1,
+    'MCAS density at IDAC/16')
+mos('MOFFC', NMOS, 5400, -800, 'VC', 'ENB', 'VSS', 'VSS', 0.5, 0.13, 1,
+    'clears VC when disabled, so every\nstart-up begins from the same state')
+mos('MB2', NMOS, 4500, -500, 'YB', 'YB', 'VSS', 'VSS', 2 * unit_w, unit_l, 2,
+    'two DAC units at IDAC/16: YB copies\nthe diode voltage of MREF')
+
+# PMOS mirror to the replicas
+mos('MPD', PMOS, 0, 500, 'PG', 'PG', 'VDD', 'VDD', n_pd * pu_w, pu_l, n_pd,
+    '16 units of 8u/2u, 3.1 uA each: low Vov\nleaves MP3 in saturation at ss_1v08_m40c,\nL=2u for output resistance')
+mos('MOFFP', PMOS, 900, 500, 'PG', 'ENI', 'VDD', 'VDD', 1.0, 0.13, 1, 'pulls PG to VDD when disabled')
+mos('MP1', PMOS, 1800, 500, 'R1', 'PG', 'VDD', 'VDD', n_p1 * pu_w, pu_l, n_p1,
+    '15 units: 47 uA into MR1 at code 8')
+mos('MP3', PMOS, 2700, 500, 'R3', 'PG', 'VDD', 'VDD', n_p3 * pu_w, pu_l, n_p3,
+    '30 units: 94 uA into MR3 at code 8')
+
+# replicas of M1 and M3
+mos('MR1', NMOS, 1800, 850, 'R1', 'R1', 'VSS', 'VSS', rep1_w, 0.13, 1,
+    'part of one 5u finger of M1, L=0.13u;\nwidth set at typical for 6.0 mA in M1,\nthe narrow finger runs 8% below M1 density')
+mos('MR3', NMOS, 2700, 850, 'R3', 'R3', 'VSS', 'VSS', rep3_w, 0.13, 1,
+    'part of one 5u finger of M3, L=0.13u;\nwidth set at typical for 7.0 mA in M3,\n19% below M3 density for the narrow\nfinger and the 0.85 V drain of M3')
+
+# output filters and shutdown
+res('RF1', 1800, 1250, 'R1', 'VB1', rf1[0], rf1[1],
+    '6.4k: with 1/gm of MR1, CF1 and the 2.5 pF\nbehind Rb1 a 3.8 MHz pole, start-up near 300 ns')
+cap('CF1', 1800, 1500, 'VB1', 'VSS', cf1[0], cf1[1], '1.35 pF, 0.15 nV/rtHz left at 1.8 GHz')
+mos('MOFF1', NMOS, 1800, 1750, 'VB1', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB1 and CF1 when disabled')
+res('RF3', 2700, 1250, 'R3', 'VB3', rf3[0], rf3[1],
+    '8.5k: M3 gate load is lighter, so a\nlarger R for the same settling as VB1')
+cap('CF3', 2700, 1500, 'VB3', 'VSS', cf3[0], cf3[1], '1.35 pF, same as CF1')
+mos('MOFF3', NMOS, 2700, 1750, 'VB3', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB3 and CF3 when disabled')
+
+lines = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
+         'T {bias_dac, typed out by bias_dac_sch.py} -800 -1800 0 0 0.8 0.8 {}',
+         'T {enable buffers} 0 -1450 0 0 0.4 0.4 {}',
+         'T {reference diode and binary DAC} 0 -750 0 0 0.4 0.4 {}',
+         'T {DAC cascode and its bias} 4500 -1450 0 0 0.4 0.4 {}',
+         'T {PMOS mirror, replicas and filters} 0 380 0 0 0.4 0.4 {}']
+label = 0
+
+def lab(x, y, net, right):
+    global label
+    label += 1
+    flip = 1 if right else 0
+    return f'C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{label} sig_type=std_logic lab={net}}}'
+
+for dev in devices:
+    x, y = dev['x'], dev['y']
+    lines.append(f"C {{{dev['sym']}}} {x} {y} 0 0 {{{dev['attr']}}}")
+    for pin, net in dev['pins'].items():
+        px, py = PIN_OFF[dev['sym']][pin]
+        ax, ay = x + px, y + py
+        if dev['sym'] in (RPPD, CMIM, RHIGH):
+            ex, ey = ax - 40, ay
+            lines.append(f'N {ax} {ay} {ex} {ay} {{lab={net}}}')
+            lines.append(lab(ex, ey, net, False))
+        elif pin == 'G':
+            ex = ax - 40
+            lines.append(f'N {ax} {ay} {ex} {ay} {{lab={net}}}')
+            lines.append(lab(ex, ay, net, False))
+        else:
+            ex = ax + 40
+            lines.append(f'N {ax} {ay} {ex} {ay} {{lab={net}}}')
+            lines.append(lab(ex, ay, net, True))
+    if dev['why']:
+        lines.append(f"T {{{dev['why']}}} {x + 140} {y - 30} 0 0 0.2 0.2 {{}}")
+
+# ports in subcircuit order
+ports = [('ipin', 'IREF'), ('ipin', 'EN'), ('ipin', 'ITRIM3'), ('ipin', 'ITRIM2'), ('ipin', 'ITRIM1'),
+         ('ipin', 'ITRIM0'), ('opin', 'VB1'), ('opin', 'VB3'), ('iopin', 'VDD'), ('iopin', 'VSS')]
+for i, (kind, net) in enumerate(ports):
+    lines.append(f'C {{{kind}.sym}} -700 {-1300 + 60 * i} 0 0 {{name=p{i + 1} lab={net}}}')
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+open(OUT, 'w').write('\n'.join(lines) + '\n')
+print('wrote', OUT, len(devices), 'devices')
