@@ -7,7 +7,8 @@ kowtrim_lna trim search at one sample
 * supplies and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-ven en 0 {vdd}
+* EN is high for the operating point of each AC run, and rises at 10 ns in each transient, which then starts from the shut-down state
+ven en 0 dc {vdd} pulse(0 {vdd} 10n 1n 1n 10u 20u)
 
 * trim pins from the two codes
 vct3 ct3 0 {vdd*floor(ctrim/8)}
@@ -32,14 +33,14 @@ save vdd#branch v(rfin) vsrc#branch
 * Results are kept in shell variables, because every analysis opens a new plot and hides the vectors of the last.
 * Each measure starts from zero, because a failed measure keeps its old value.
 
-* reset codes, supply current from a short transient so that a failed operating point can't pass unseen
+* reset codes, supply current from a transient after the enable edge, so that no operating point search is needed
 alterparam ctrim = 8
 alterparam itrim = 8
 reset
-tran 1n 300n 0 1n
+tran 1n 1u 0 1n
 let idd = -vdd#branch
 let idd_avg = 0
-meas tran idd_avg avg idd from=250n to=300n
+meas tran idd_avg avg idd from=900n to=1u
 set idd_reset = "$&idd_avg"
 ac lin 181 1.4e9 2.3e9
 let zin = v(rfin)/(-vsrc#branch)
@@ -49,7 +50,39 @@ let s11 = 0
 meas ac s11 find reflection at=1.8e9
 echo "s11_untrim_db = $&s11"
 
-* bisect the capacitor code, since a higher code lowers the resonance
+* bias first, because the bias moves the gate capacitance and with it the resonance
+* bias code from the linear DAC, I = Iunit*(24 + code), then the best of its neighbours
+let guess = floor(32*13.3e-3/$idd_reset - 24 + 0.5)
+set icode_guess = "$&guess"
+let candidates = vector(3) + guess - 1
+set icode_best = 8
+set error_best = 1e12
+foreach icode $&candidates
+  if $icode >= 0
+    if $icode <= 15
+      alterparam itrim = $icode
+      reset
+      tran 1n 1u 0 1n
+      let idd = -vdd#branch
+      let idd_avg = 0
+      meas tran idd_avg avg idd from=900n to=1u
+      let error = abs(idd_avg - 13.3e-3)
+      if error < $error_best
+        set error_best = "$&error"
+        set icode_best = $icode
+      end
+    end
+  end
+end
+if $icode_guess > 15
+  echo "bias code saturated at 15, the linear estimate was $icode_guess"
+end
+if $icode_guess < 0
+  echo "bias code saturated at 0, the linear estimate was $icode_guess"
+end
+alterparam itrim = $icode_best
+
+* then bisect the capacitor code at the trimmed bias, since a higher code lowers the resonance
 set low = 0
 set high = 15
 foreach step 1 2 3 4
@@ -86,43 +119,12 @@ foreach ccode $low $high
 end
 alterparam ctrim = $ccode_best
 
-* bias code from the linear DAC, I = Iunit*(24 + code), then the best of its neighbours
-let guess = floor(32*13.3e-3/$idd_reset - 24 + 0.5)
-set icode_guess = "$&guess"
-let candidates = vector(3) + guess - 1
-set icode_best = 8
-set error_best = 1e12
-foreach icode $&candidates
-  if $icode >= 0
-    if $icode <= 15
-      alterparam itrim = $icode
-      reset
-      tran 1n 300n 0 1n
-      let idd = -vdd#branch
-      let idd_avg = 0
-      meas tran idd_avg avg idd from=250n to=300n
-      let error = abs(idd_avg - 13.3e-3)
-      if error < $error_best
-        set error_best = "$&error"
-        set icode_best = $icode
-      end
-    end
-  end
-end
-if $icode_guess > 15
-  echo "bias code saturated at 15, the linear estimate was $icode_guess"
-end
-if $icode_guess < 0
-  echo "bias code saturated at 0, the linear estimate was $icode_guess"
-end
-
 * check at the chosen codes
-alterparam itrim = $icode_best
 reset
-tran 1n 300n 0 1n
+tran 1n 1u 0 1n
 let idd = -vdd#branch
 let idd_avg = 0
-meas tran idd_avg avg idd from=250n to=300n
+meas tran idd_avg avg idd from=900n to=1u
 set idd_trim = "$&idd_avg"
 ac lin 181 1.4e9 2.3e9
 let zin = v(rfin)/(-vsrc#branch)
@@ -140,10 +142,10 @@ echo "f_res_error_pct = $&f_res_error"
 alterparam ctrim = 8
 alterparam itrim = 8
 reset
-tran 1n 300n 0 1n
+tran 1n 1u 0 1n
 let idd = -vdd#branch
 let idd_avg = 0
-meas tran idd_avg avg idd from=250n to=300n
+meas tran idd_avg avg idd from=900n to=1u
 let bias_error = ($idd_trim/13.3e-3 - 1)*100
 let repeat_delta = (idd_avg/$idd_reset - 1)*100
 echo "bias_error_pct = $&bias_error"

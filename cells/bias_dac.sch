@@ -293,7 +293,7 @@ C {lab_pin.sym} 2760 470 0 1 {name=l105 sig_type=std_logic lab=VDD}
 N 2720 500 2760 500 {lab=VDD}
 C {lab_pin.sym} 2760 500 0 1 {name=l106 sig_type=std_logic lab=VDD}
 T {30 units: 94 uA into MR3 at code 8} 2840 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MR1 l=0.13u w=2.765u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 850 0 0 {name=MR1 l=0.13u w=2.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 820 1860 820 {lab=R1}
 C {lab_pin.sym} 1860 820 0 1 {name=l107 sig_type=std_logic lab=R1}
 N 1780 850 1740 850 {lab=R1}
@@ -303,9 +303,10 @@ C {lab_pin.sym} 1860 880 0 1 {name=l109 sig_type=std_logic lab=VSS}
 N 1820 850 1860 850 {lab=VSS}
 C {lab_pin.sym} 1860 850 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {part of one 5u finger of M1, L=0.13u;
-width set at typical for 6.0 mA in M1,
-the narrow finger runs 8% below M1 density} 1940 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 850 0 0 {name=MR3 l=0.13u w=2.49u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+width set for 6.0 mA in M1 in the whole
+amplifier at typical,
+the narrow finger runs 5% below M1 density} 1940 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 850 0 0 {name=MR3 l=0.13u w=2.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2720 820 2760 820 {lab=R3}
 C {lab_pin.sym} 2760 820 0 1 {name=l111 sig_type=std_logic lab=R3}
 N 2680 850 2640 850 {lab=R3}
@@ -315,8 +316,9 @@ C {lab_pin.sym} 2760 880 0 1 {name=l113 sig_type=std_logic lab=VSS}
 N 2720 850 2760 850 {lab=VSS}
 C {lab_pin.sym} 2760 850 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {part of one 5u finger of M3, L=0.13u;
-width set at typical for 7.0 mA in M3,
-19% below M3 density for the narrow
+width set for 7.0 mA in M3 in the whole
+amplifier at typical,
+17% below M3 density for the narrow
 finger and the 0.85 V drain of M3} 2840 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1250 0 0 {name=RF1 w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1800 1220 1760 1220 {lab=R1}

@@ -10,7 +10,7 @@ parser.add_argument('--output', default=os.path.join(os.path.dirname(os.path.abs
 arguments = parser.parse_args()
 
 # chosen sizes
-P = {"pu_w": 8, "pu_l": 2, "cas_w": 4, "cas_l": 0.3, "rep1_w": 2.765, "rep3_w": 2.49, "rf1": [0.5, 12], "rf3": [0.5, 16]}
+P = {"pu_w": 8, "pu_l": 2, "cas_w": 4, "cas_l": 0.3, "rep1_w": 2.63, "rep3_w": 2.42, "rf1": [0.5, 12], "rf3": [0.5, 16]}
 if arguments.params:
     P.update(json.load(open(arguments.params)))
 OUT = arguments.output
@@ -126,9 +126,9 @@ mos('MP3', PMOS, 2700, 500, 'R3', 'PG', 'VDD', 'VDD', n_p3 * pu_w, pu_l, n_p3,
 
 # replicas of M1 and M3
 mos('MR1', NMOS, 1800, 850, 'R1', 'R1', 'VSS', 'VSS', rep1_w, 0.13, 1,
-    'part of one 5u finger of M1, L=0.13u;\nwidth set at typical for 6.0 mA in M1,\nthe narrow finger runs 8% below M1 density')
+    'part of one 5u finger of M1, L=0.13u;\nwidth set for 6.0 mA in M1 in the whole\namplifier at typical,\nthe narrow finger runs 5% below M1 density')
 mos('MR3', NMOS, 2700, 850, 'R3', 'R3', 'VSS', 'VSS', rep3_w, 0.13, 1,
-    'part of one 5u finger of M3, L=0.13u;\nwidth set at typical for 7.0 mA in M3,\n19% below M3 density for the narrow\nfinger and the 0.85 V drain of M3')
+    'part of one 5u finger of M3, L=0.13u;\nwidth set for 7.0 mA in M3 in the whole\namplifier at typical,\n17% below M3 density for the narrow\nfinger and the 0.85 V drain of M3')
 
 # output filters and shutdown
 res('RF1', 1800, 1250, 'R1', 'VB1', rf1[0], rf1[1],

@@ -20,7 +20,7 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
      - serious
      - The trim bench prints the input resonance after trim, held by the project's row resonance_trimmed at ±1% of
        1.8 GHz. The CTRIM bit-reversal fault aims at that row.
-     - Trim bench, row resonance_trimmed. The CTRIM fault is pending until the row is met at every corner.
+     - Trim bench, row resonance_trimmed, and the planted fault ctrim_bit_reversal, which the signoff run catches.
    * - R2
      - M1's gate-drain overlap counts about twice through the cascode, so a gate sized from Cgs alone resonates near
        1.5 GHz with a real part of 31 to 37 ohm.
@@ -83,4 +83,5 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
        40% of samples.
      - moderate
      - Every measurement of one sample runs in one ngspice run, which keeps its mismatch across alterparam and reset.
-     - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice.
+     - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice. It reads within ±5e-4 % over every
+       sample, which is the transient's tolerance, where a second chip would differ by percent.

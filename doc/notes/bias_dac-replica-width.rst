@@ -18,3 +18,9 @@ The replica widths are set at typical, 2.765 um for MR1 and 2.49 um for MR3, whi
 separate run of a 2.5 um replica against M1 and M3 at their drain voltages, the replica current that sets 6.0 mA and
 7.0 mA moved by -1.2% to +2.2% over the four corners. The cell's total current at code 8 stays within -5.2% to +2.1%
 of typical.
+
+In the whole amplifier the same widths gave 5.73 mA in M1 and 6.82 mA in M3, so the supply current at the reset
+codes was 12.79 mA, 3.9% under its 13.3 mA target at tt_1v20_27c, and the ITRIM search ran into code 15 at
+ss_1v08_m40c. The replicas are now set in the whole amplifier instead, 2.63 um for MR1 and 2.42 um for MR3. An
+operating point of kowtrim_lna at tt_1v20_27c with both codes at reset then gives 6.03 mA in M1, 7.00 mA in M3 and
+13.27 mA from the supply.

@@ -16,3 +16,6 @@ Fix
 Rq was raised to 47 ohm (rsil, 4 by 25.5 um), which raises the gain to TANK by about 1.4 dB. The same stand-in then
 gave 12.0 dB at ss_1v08_85c and 14.9 dB at typical. The cost is about 1.4 dB of the stage-2 input swing, which the
 IIP3 model must still show.
+
+With the transistor bias_dac in place of the stand-in, the signoff run of 23 December 2026 gave S21 of 12.87 dB at
+ss_1v08_85c and 15.11 dB at tt_1v20_27c.

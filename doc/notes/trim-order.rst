@@ -1,0 +1,18 @@
+Resonance moved after the capacitor trim
+========================================
+
+The first trim bench chose the CTRIM code with ITRIM at its reset code, and then chose the ITRIM code. With 16
+mismatch samples at ss_1v08_m40c the resonance after trim ended up to 1.10% above 1.8 GHz, against the ±1% of the
+row resonance_trimmed.
+
+Cause
+-----
+
+At that corner the bias search raises ITRIM from 8 to between 12 and 15. The larger drain current changes the gate's
+capacitance at 1.8 GHz, so the resonance that the CTRIM search had centred moved up by up to 1%.
+
+Fix
+---
+
+The bench now trims the bias first and searches the capacitor code at the trimmed bias. The same 16 samples at
+ss_1v08_m40c then gave a resonance error of -0.30% to +0.34%. The Python trim procedure must keep the same order.
