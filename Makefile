@@ -46,9 +46,7 @@ pending:
 	@cat signoff/pending
 
 # Run the tests and the whole sign-off, then print what is still open
-test: setup netlist
-	$(PYTHON) -m pytest
-	signoff run $(CONFIG)
+test: pytest signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -83,8 +83,11 @@ end
 alterparam itrim = $icode_best
 
 * then bisect the capacitor code at the trimmed bias, since a higher code lowers the resonance
+* Each end keeps the resonance found there. Zero marks an end that the bisection never tried.
 set low = 0
 set high = 15
+set f_low = 0
+set f_high = 0
 foreach step 1 2 3 4
   let middle = floor(($low + $high)/2)
   set middle = "$&middle"
@@ -96,26 +99,37 @@ foreach step 1 2 3 4
   meas ac f_try when reactance=0 rise=1
   if f_try > 1.8e9
     set low = $middle
+    set f_low = "$&f_try"
   else
     set high = $middle
+    set f_high = "$&f_try"
   end
 end
 
-* take the nearer of the two codes left
-set ccode_best = $low
-set error_best = 1e12
-foreach ccode $low $high
-  alterparam ctrim = $ccode
+* try code 0 or 15 where the bisection ended there
+if $f_low = 0
+  alterparam ctrim = $low
   reset
   ac lin 181 1.4e9 2.3e9
   let reactance = imag(v(rfin)/(-vsrc#branch))
   let f_try = 0
   meas ac f_try when reactance=0 rise=1
-  let error = abs(f_try - 1.8e9)
-  if error < $error_best
-    set error_best = "$&error"
-    set ccode_best = $ccode
-  end
+  set f_low = "$&f_try"
+end
+if $f_high = 0
+  alterparam ctrim = $high
+  reset
+  ac lin 181 1.4e9 2.3e9
+  let reactance = imag(v(rfin)/(-vsrc#branch))
+  let f_try = 0
+  meas ac f_try when reactance=0 rise=1
+  set f_high = "$&f_try"
+end
+
+* take the nearer of the two codes left
+set ccode_best = $high
+if abs($f_low - 1.8e9) < abs($f_high - 1.8e9)
+  set ccode_best = $low
 end
 alterparam ctrim = $ccode_best
 

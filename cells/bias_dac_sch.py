@@ -1,44 +1,24 @@
 #!/usr/bin/env python3
 """Type out bias_dac.sch from its device table"""
 import argparse
-import json
 import os
 
 parser = argparse.ArgumentParser(description=__doc__)
-parser.add_argument('--params', help='JSON file of sizes that override the chosen ones')
 parser.add_argument('--output', default=os.path.join(os.path.dirname(os.path.abspath(__file__)), 'bias_dac.sch'))
-arguments = parser.parse_args()
+OUT = parser.parse_args().output
 
-# chosen sizes
-P = {"pu_w": 8, "pu_l": 2, "cas_w": 4, "cas_l": 0.3, "rep1_w": 2.63, "rep3_w": 2.42, "rf1": [0.5, 12], "rf3": [0.5, 16]}
-if arguments.params:
-    P.update(json.load(open(arguments.params)))
-OUT = arguments.output
-
-def g(key, default):
-    return P.get(key, default)
-
-# sizes (tunable from the json)
-unit_w = g('unit_w', 1.0)       # DAC unit finger width, um
-unit_l = g('unit_l', 4.0)
-sw_w = g('sw_w', 0.5)           # switch finger width
-pu_w = g('pu_w', 2.0)           # PMOS unit finger width
-pu_l = g('pu_l', 1.0)
-n_pd = g('n_pd', 16)            # PMOS diode fingers
-n_p1 = g('n_p1', 15)
-n_p3 = g('n_p3', 30)
-rep1_w = g('rep1_w', 2.5)
-rep3_w = g('rep3_w', 2.0)
-rf1 = g('rf1', (0.5, 20.0))     # rppd w, l
-rf3 = g('rf3', (0.5, 20.0))
-cf1 = g('cf1', (30.0, 30.0))    # cap_cmim w, l
-cf3 = g('cf3', (30.0, 30.0))
-reasons = g('reasons', {})
-cascode = g('cascode', True)
-vc_off = g('vc_off', True)
-cas_w = g('cas_w', 2.0)
-cas_l = g('cas_l', 0.13)
-rcb = g('rcb', (0.5, 150.0))
+# sizes in um
+unit_w, unit_l = 1.0, 4.0       # DAC unit
+sw_w = 0.5                      # DAC switch finger
+pu_w, pu_l = 8.0, 2.0           # PMOS mirror unit
+n_pd, n_p1, n_p3 = 16, 15, 30   # PMOS diode and replica feeds, in units
+cas_w, cas_l = 4.0, 0.3         # DAC cascode finger
+rep1_w, rep3_w = 2.63, 2.42     # replicas of M1 and M3
+rf1 = (0.5, 12.0)               # rppd w, l
+rf3 = (0.5, 16.0)
+cf1 = (30.0, 30.0)              # cap_cmim w, l
+cf3 = (30.0, 30.0)
+rcb = (0.5, 150.0)              # rhigh w, l
 
 def um(x):
     s = ('%.4f' % x).rstrip('0').rstrip('.')
@@ -73,8 +53,6 @@ def cap(name, x, y, a, b, w, l, why):
     devices.append(dict(name=name, sym=CMIM, x=x, y=y, pins={'P': a, 'M': b},
                         attr=f'name={name} model=cap_cmim w={um(w)} l={um(l)} m=1 spiceprefix=X',
                         why=why))
-
-R = reasons.get
 
 # enable buffers
 mos('MPE1', PMOS, 0, -1300, 'ENB', 'EN', 'VDD', 'VDD', 1.0, 0.13, 1, 'minimum inverter, drives only gates')
