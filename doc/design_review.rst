@@ -26,7 +26,7 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
        1.5 GHz with a real part of 31 to 37 ohm.
      - serious
      - W1 was set from the gate's whole capacitance at 1.8 GHz in an AC run of lna_stage1 loaded by M2 and the tank
-       (0.54 pF at 320 um). Lg and Ls were set from the simulated input impedance with the bank, the switches and the
+       (0.54 pF at 320 um, in an AC run of lna_stage1 outside CI whose deck was not kept). Lg and Ls were set from the simulated input impedance with the bank, the switches and the
        estimated wire loads in place.
      - Sparam bench, f_res_mhz at the reset codes. Row s21.
    * - R3
@@ -65,7 +65,7 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
    * - R9
      - A resonance that needs code 17 written into four bits sets code 1 and puts the resonance 6.5% high.
      - moderate
-     - The bank spans about +11% to -5.5% of the resonance from code 0 to 15, and the search takes only codes 0 to 15.
+     - The bank moves the resonance by +10.0% to -5.2% from code 0 to 15 at tt_1v20_27c (the signoff run made by .ci/run on a clean clone on 23 December 2026), and the search takes only codes 0 to 15.
        The Python trim procedure will clamp and report saturation.
      - Trim bench at ss_1v08_85c. The synthetic Touchstone case for the procedure is pending with the procedure.
    * - R10
@@ -84,4 +84,5 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
      - moderate
      - Every measurement of one sample runs in one ngspice run, which keeps its mismatch across alterparam and reset.
      - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice. It reads within ±5e-4 % over every
-       sample, which is the transient's tolerance, where a second chip would differ by percent.
+       sample of the signoff run made by .ci/run on a clean clone on 23 December 2026. That is the transient's
+       tolerance, where a second chip would differ by percent.

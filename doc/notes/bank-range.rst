@@ -13,5 +13,7 @@ bank closely.
 Fix
 ---
 
-C0 is now twelve units of 110 fF, so the bank is four times the gate at code 8. In the exploration runs with ideal
-bias, code 0 put the resonance 11% high and code 15 put it 5.5% low, with steps of about 1% near the reset code.
+C0 is now twelve units of 110 fF, so the bank is four times the gate at code 8. In the signoff run made by .ci/run on a clean clone on 23 December 2026,
+with ITRIM at reset, code 0 puts the resonance 10.0% above its reset value at tt_1v20_27c and code 15 puts it 5.2%
+below. The other three corners give +9.3% to +10.2% and -4.9% to -5.3%. These were read from the sparam bench's
+Touchstone files with kowtrim.sparam.input_resonance.

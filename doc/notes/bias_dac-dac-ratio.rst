@@ -19,3 +19,5 @@ A common cascode (MCAS) now sits between the switches and the PMOS diode. Its ga
 two DAC units (MB2) fed with IDAC/16 by one PMOS unit, so the switch node stays near the reference diode's drain
 voltage. The code-8 ratio is now within -1.6% to +0.8% at the four corners. At ss_1v08_m40c the PMOS diode leaves
 MCAS only about 0.1 V, so MCAS runs in triode there and the remaining error is set by headroom.
+
+These figures come from block benches of bias_dac alone, run outside CI while the cell was designed. Their decks were not kept, so the figures can't be reproduced from the repository.

@@ -18,3 +18,6 @@ Fix
 The cell is left as it is in this cut. The trim procedure must take the step as 2.86% of the reset current, or
 measure it, and not assume 3.1%. Removing the shortfall would need replicas whose drains are held at the drain
 voltages of M1 and M3 by a feedback loop.
+
+These figures come from block benches of bias_dac driving M1 and M3, run outside CI while the cell was designed. Their decks were not kept, so the figures can't be reproduced from the repository. They were taken with the replica widths of
+the first fix (2.765 um and 2.49 um), before the replicas were set in the whole amplifier.

@@ -1,8 +1,8 @@
 Resonance moved after the capacitor trim
 ========================================
 
-The first trim bench chose the CTRIM code with ITRIM at its reset code, and then chose the ITRIM code. With 16
-mismatch samples at ss_1v08_m40c the resonance after trim ended up to 1.10% above 1.8 GHz, against the ±1% of the
+The first trim bench chose the CTRIM code with ITRIM at its reset code, and then chose the ITRIM code. In `signoff sim` of the trim bench at ss_1v08_m40c
+with 16 mismatch samples, run on 23 December 2026, the resonance after trim ended up to 1.10% above 1.8 GHz, against the ±1% of the
 row resonance_trimmed.
 
 Cause
@@ -14,5 +14,5 @@ capacitance at 1.8 GHz, so the resonance that the CTRIM search had centred moved
 Fix
 ---
 
-The bench now trims the bias first and searches the capacitor code at the trimmed bias. The same 16 samples at
-ss_1v08_m40c then gave a resonance error of -0.30% to +0.34%. The Python trim procedure must keep the same order.
+The bench now trims the bias first and searches the capacitor code at the trimmed bias. The same command
+then gave a resonance error of -0.30% to +0.34%. The Python trim procedure must keep the same order.
