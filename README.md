@@ -52,7 +52,7 @@ means that every failure is on the pending list.
 | `make test` | installs the Python packages, netlists the schematics, runs pytest and the whole `signoff run`, then prints signoff/pending |
 
 `.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. In the run
-named above, `make test`, which holds the whole `signoff run`, took 55 s of wall time on a machine with 8 cores.
+named above, `make test`, which holds the whole `signoff run`, took 65 s of wall time on a machine with 8 cores.
 
 ## Pins
 
