@@ -52,8 +52,8 @@ means that every failure is on the pending list.
 | `make test` | installs the Python packages, netlists the schematics, runs pytest and the whole `signoff run`, then prints signoff/pending |
 
 `.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. In the run
-named above, `make test`, which holds the whole `signoff run`, took between 52 s and 65 s of wall time in three
-clean-clone runs of .ci/run on 23 December 2026, on a machine with 8 cores. All three gave the same figures.
+named above, `make test`, which holds the whole `signoff run`, took between 52 s and 72 s of wall time in four
+clean-clone runs of .ci/run on 23 December 2026, on a machine with 8 cores. All four gave the same figures.
 
 ## Pins
 
