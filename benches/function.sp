@@ -1,28 +1,21 @@
 kowtrim_lna start-up and transient gain
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/kowtrim_lna.spice
+.include $ROOT/benches/pins.inc
 
 * supplies and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-ven en 0 pulse({vdd*en_start} {vdd} 10n 1n 1n 10u 20u)
-.param en_start=0
 
-* trim pins at the reset code 1000
-vct3 ct3 0 {vdd}
-vct2 ct2 0 0
-vct1 ct1 0 0
-vct0 ct0 0 0
-vit3 it3 0 {vdd}
-vit2 it2 0 0
-vit1 it1 0 0
-vit0 it0 0 0
+* Ls return bond wire
+llsgnd lsgnd lsgnd_wire 0.5n
+rlsgnd lsgnd_wire 0 0.1
 
 * 50 ohm port with a -30 dBm tone, off during start-up
 .param tone_amplitude=0
 vsrc src 0 sin(0 {tone_amplitude} 1.8e9)
 rsrc src rfin 50
-xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 kowtrim_lna
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
 rload rfout 0 50
 
 .control
@@ -40,7 +33,7 @@ echo "startup_ns = $&startup"
 
 * gain over 20 cycles from the enabled state
 * The -30 dBm available from 50 ohm is 20 mV peak at the source. The window starts 40 ns after the tone.
-alterparam en_start=1
+alterparam pins_start=1
 alterparam tone_amplitude=0.02
 reset
 tran 5p 51.2n 40n 5p

@@ -1,32 +1,30 @@
 kowtrim_lna S-parameters from 0.1 to 10 GHz
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/kowtrim_lna.spice
-
-.param ctrim=8 itrim=8
+.include $ROOT/benches/pins.inc
 
 * supplies and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-ven en 0 {vdd}
 
-* trim pins from the two codes
-vct3 ct3 0 {vdd*floor(ctrim/8)}
-vct2 ct2 0 {vdd*(floor(ctrim/4)-2*floor(ctrim/8))}
-vct1 ct1 0 {vdd*(floor(ctrim/2)-2*floor(ctrim/4))}
-vct0 ct0 0 {vdd*(ctrim-2*floor(ctrim/2))}
-vit3 it3 0 {vdd*floor(itrim/8)}
-vit2 it2 0 {vdd*(floor(itrim/4)-2*floor(itrim/8))}
-vit1 it1 0 {vdd*(floor(itrim/2)-2*floor(itrim/4))}
-vit0 it0 0 {vdd*(itrim-2*floor(itrim/2))}
+* Ls return bond wire
+llsgnd lsgnd lsgnd_wire 0.5n
+rlsgnd lsgnd_wire 0 0.1
 
 * 50 ohm ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 kowtrim_lna
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
 
 .control
 set num_threads=1
 let Rbase = 50
+save vdd#branch
+
+* supply current of the operating point at the reset codes
+op
+let idd_op = -vdd#branch*1000
+echo "idd_op_ma = $&idd_op"
 
 * sweep both trims at 0, 8 and 15
 foreach ccode 0 8 15

@@ -1,29 +1,20 @@
 kowtrim_lna trim search at one sample
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/kowtrim_lna.spice
-
-.param ctrim=8 itrim=8
+.include $ROOT/benches/pins.inc
 
 * supplies and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-* EN is high for the operating point of each AC run, and rises at 10 ns in each transient, which then starts from the shut-down state
-ven en 0 dc {vdd} pulse(0 {vdd} 10n 1n 1n 10u 20u)
 
-* trim pins from the two codes
-vct3 ct3 0 {vdd*floor(ctrim/8)}
-vct2 ct2 0 {vdd*(floor(ctrim/4)-2*floor(ctrim/8))}
-vct1 ct1 0 {vdd*(floor(ctrim/2)-2*floor(ctrim/4))}
-vct0 ct0 0 {vdd*(ctrim-2*floor(ctrim/2))}
-vit3 it3 0 {vdd*floor(itrim/8)}
-vit2 it2 0 {vdd*(floor(itrim/4)-2*floor(itrim/8))}
-vit1 it1 0 {vdd*(floor(itrim/2)-2*floor(itrim/4))}
-vit0 it0 0 {vdd*(itrim-2*floor(itrim/2))}
+* Ls return bond wire
+llsgnd lsgnd lsgnd_wire 0.5n
+rlsgnd lsgnd_wire 0 0.1
 
 * 50 ohm source and load
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
-xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 kowtrim_lna
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
 rload rfout 0 50
 
 .control
@@ -42,6 +33,9 @@ let idd = -vdd#branch
 let idd_avg = 0
 meas tran idd_avg avg idd from=900n to=1u
 set idd_reset = "$&idd_avg"
+op
+let idd_op = -vdd#branch*1000
+echo "idd_op_ma = $&idd_op"
 ac lin 181 1.4e9 2.3e9
 let zin = v(rfin)/(-vsrc#branch)
 let reactance = imag(zin)
@@ -93,6 +87,9 @@ foreach step 1 2 3 4
   set middle = "$&middle"
   alterparam ctrim = $middle
   reset
+  op
+  let idd_op = -vdd#branch*1000
+  echo "idd_op_ma = $&idd_op"
   ac lin 181 1.4e9 2.3e9
   let reactance = imag(v(rfin)/(-vsrc#branch))
   let f_try = 0
@@ -110,6 +107,9 @@ end
 if $f_low = 0
   alterparam ctrim = $low
   reset
+  op
+  let idd_op = -vdd#branch*1000
+  echo "idd_op_ma = $&idd_op"
   ac lin 181 1.4e9 2.3e9
   let reactance = imag(v(rfin)/(-vsrc#branch))
   let f_try = 0
@@ -119,6 +119,9 @@ end
 if $f_high = 0
   alterparam ctrim = $high
   reset
+  op
+  let idd_op = -vdd#branch*1000
+  echo "idd_op_ma = $&idd_op"
   ac lin 181 1.4e9 2.3e9
   let reactance = imag(v(rfin)/(-vsrc#branch))
   let f_try = 0
@@ -140,6 +143,9 @@ let idd = -vdd#branch
 let idd_avg = 0
 meas tran idd_avg avg idd from=900n to=1u
 set idd_trim = "$&idd_avg"
+op
+let idd_op = -vdd#branch*1000
+echo "idd_op_ma = $&idd_op"
 ac lin 181 1.4e9 2.3e9
 let zin = v(rfin)/(-vsrc#branch)
 let reactance = imag(zin)

@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Ct model=cap_cmim w=26e-6 l=26e-6 
 T {1.0 pF tunes 5 nH with the M2 drain and M3 gate to 1.8 GHz, bottom plate on VDD} 330 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -330 0 0 {name=l11 sig_type=std_logic lab=TANK}
 C {lab_pin.sym} 300 -270 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rsil.sym} 300 -100 0 0 {name=Rq w=4e-6 l=25.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-T {47 ohm sets 14.5 dB from RFIN to TANK and damps the tank for stability} 330 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 -100 0 0 {name=Rq w=4e-6 l=33e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {60 ohm sets 16 dB from RFIN to TANK, 12 dB at ss_1v08_m40c_bcs, and damps the tank} 330 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -130 0 0 {name=l13 sig_type=std_logic lab=TANK}
 C {lab_pin.sym} 300 -70 0 0 {name=l14 sig_type=std_logic lab=VDD}

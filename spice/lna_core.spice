@@ -10,6 +10,9 @@ xbank LNA_IN G CTRIM3 CTRIM2 CTRIM1 CTRIM0 VSS cap_bank
 xstage1 G SRC TANK VB1 VDD VSS lna_stage1
 xstage2 TANK VB3 RFOUT VDD VSS lna_stage2
 
+* supply decoupling
+xdecap VDD VSS supply_decap
+
 * estimated wire loads
 xwires LNA_IN G SRC TANK VB1 VB3 RFOUT VSS lna_core_wires
 .ends lna_core

@@ -1,0 +1,20 @@
+Gain at the slow corner with low resistors
+==========================================
+
+At ss_1v08_m40c_bcs the first cut gave S21 of 11.2 dB on the schematic, and with the bond wires of the supply
+network 10.6 dB, which leaves no margin for the drawn core's wiring. The figures come from `signoff sim` of the
+sparam and sparam_package benches at that corner on 24 December 2026.
+
+Cause
+-----
+
+Rq sets the tank's gain. It is rsil, whose resistance is lowest at its bcs corner and falls by about 20% from
+27 C to -40 C, while the slow transistors bring no more transconductance in return.
+
+Fix
+---
+
+Rq was raised from 47 ohm to 60 ohm (rsil, 4 by 33 um). S21 at ss_1v08_m40c_bcs is now 12.35 dB on the schematic
+and 12.48 dB through the bond wires, and 16.2 dB at tt_1v20_27c, with no change of current. K through the bond
+wires stays above 2.3 at every corner. The higher tank gain drives M3 harder, which the model's IIP3 must still
+show.
