@@ -1,0 +1,141 @@
+# Supply decoupling layout
+
+# Device sizes
+set decap_side 58             ;# Cdec, four 5 pF units give 20 pF across the supply near stage 2
+set decap_columns 2
+set decap_rows 2
+set damping_resistor {10 13}  ;# Rdec rsil w l, 10 ohm keeps the Q with 1.5 nH of bond wires at 0.87
+
+# Wiring sizes
+set rail_height 4.0
+set plate_gap 0.2             ;# bottom plates merge across it, top plates keep TopMetal1 spacing
+set bridge 10.0               ;# width of the TopMetal1 joins between top plates
+
+if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
+puts "supply_decap: drawing into $::layout_dir"
+
+# Set the box on the 5 nm grid
+proc box_um {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]}
+    box values {*}$values
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Paint one box of each via, which stacks them with their metals
+# TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's contact gives.
+proc stack {x1 y1 x2 y2 args} {
+    if {"via5" in $args} {
+        rect m6 [expr {$x1 - 0.42}] [expr {$y1 - 0.42}] [expr {$x2 + 0.42}] [expr {$y2 + 0.42}]
+    }
+    box_um $x1 $y1 $x2 $y2
+    foreach via $args {paint $via}
+}
+
+# Place a kit device with its lower left corner at x y and return its box
+proc place {instance x y generator args} {
+    box_um $x $y $x $y
+    magic::gencell $generator $instance {*}$args
+    select cell $instance
+    return [box values]
+}
+
+proc port_label {cell name layer x1 y1 x2 y2 x y} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+    set ::pin($cell.$name) [list [format %.3f $x] [format %.3f $y] $layer]
+}
+
+units microns
+cellname create supply_decap
+load supply_decap -silent
+box values 0 0 0 0
+
+# Place the four units in a grid
+# The generator stops cap_cmim at 30 um, below the kit's limit of 5625 um2 (MIM.g), so wmax and lmax are raised.
+set unit [expr {$decap_side + 1.2}]
+set pitch [expr {$unit + $plate_gap}]
+set base_y [expr {$rail_height + 1.0}]
+set index 0
+for {set row 0} {$row < $decap_rows} {incr row} {
+    for {set column 0} {$column < $decap_columns} {incr column} {
+        set x [expr {0.5 + $column * $pitch}]
+        set y [expr {$base_y + $row * $pitch}]
+        place Cdec$index $x $y sg13g2::cap_cmim w $decap_side l $decap_side wmax 75 lmax 75
+        incr index
+    }
+}
+set caps_x2 [expr {0.5 + $decap_columns * $pitch - $plate_gap}]
+set caps_y2 [expr {$base_y + $decap_rows * $pitch - $plate_gap}]
+puts [format "supply_decap: %d units up to %.2f %.2f" $index $caps_x2 $caps_y2]
+
+# Place Rdec upright right of the units
+# The generator's guard ring around rsil is too close to its EXTBlock (EXTB.c), so Rdec has none.
+set rd_box [place Rdec [expr {$caps_x2 + 1.5}] $base_y sg13g2::rsil \
+    w [lindex $damping_resistor 0] l [lindex $damping_resistor 1] bar 0 guard 0]
+lassign $rd_box rd_x1 rd_y1 rd_x2 rd_y2
+set rd_cx [expr {($rd_x1 + $rd_x2) / 2.0}]
+set rd_cy [expr {($rd_y1 + $rd_y2) / 2.0}]
+set rd_pad [expr {[lindex $damping_resistor 1] / 2.0 + 0.2}]
+set rd_half [expr {[lindex $damping_resistor 0] / 2.0}]
+puts "supply_decap: Rdec at $rd_box"
+
+set width [expr {$rd_x2 + 0.5}]
+set height [expr {$caps_y2 + 1.0 + $rail_height}]
+
+# Join the bottom plates, which are DAMP, and take them to the Rdec top end
+rect m5 0.5 $base_y $caps_x2 $caps_y2
+set rd_high [expr {$rd_cy + $rd_pad}]
+rect m2 [expr {$rd_cx - $rd_half}] [expr {$rd_high - 0.15}] [expr {$rd_cx + $rd_half}] [expr {$rd_high + 0.15}]
+stack [expr {$rd_cx - $rd_half}] [expr {$rd_high - 0.15}] [expr {$rd_cx + $rd_half}] [expr {$rd_high + 0.15}] via2 via3 via4
+rect m5 [expr {$caps_x2 - 1.0}] [expr {$rd_high - 1.0}] [expr {$rd_cx + $rd_half}] [expr {$rd_high + 0.15}]
+
+# Join the top plates in each column and up to the VDD rail
+for {set column 0} {$column < $decap_columns} {incr column} {
+    set center [expr {0.5 + $column * $pitch + $unit / 2.0}]
+    rect m6 [expr {$center - $bridge / 2.0}] [expr {$base_y + $unit - 3.0}] \
+        [expr {$center + $bridge / 2.0}] $height
+}
+rect m6 0 [expr {$height - $rail_height}] $width $height
+rect m7 0 [expr {$height - $rail_height}] $width $height
+foreach x [list 1.0 [expr {$width / 2.0 - 2.0}] [expr {$width - 5.0}]] {
+    stack $x [expr {$height - $rail_height + 0.5}] [expr {$x + 4.0}] [expr {$height - 0.5}] via6
+}
+
+# Tie the Rdec bottom end and the substrate to the VSS rail
+set rd_low [expr {$rd_cy - $rd_pad}]
+rect m2 [expr {$rd_cx - $rd_half}] 0.5 [expr {$rd_cx + $rd_half}] [expr {$rd_low + 0.15}]
+stack [expr {$rd_cx - $rd_half}] 0.5 [expr {$rd_cx + $rd_half}] [expr {$rail_height - 0.5}] via1
+rect m1 0 0 $width $rail_height
+rect psd 2.0 1.5 20.0 2.5
+rect psc 2.2 1.7 19.8 2.3
+rect m7 0 0 $width $rail_height
+foreach x [list 22.0 [expr {$width / 2.0}]] {
+    stack $x 0.5 [expr {$x + 4.0}] [expr {$rail_height - 0.5}] via1 via2 via3 via4 via5 via6
+}
+
+# Label the ports at the edges
+port_label supply_decap VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
+port_label supply_decap VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
+set ::size(supply_decap) [list [format %.3f $width] [format %.3f $height]]
+
+# Save the cell and its devices
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "supply_decap: %.2f x %.2f um, drawn box %.2f %.2f %.2f %.2f" $width $height $x1 $y1 $x2 $y2]
+file mkdir $::layout_dir
+# Write each kit cell once, since Magic reports a second write of a shared cell as an error
+set cells {}
+foreach cell [concat supply_decap [cellname list children supply_decap]] {
+    if {[info exists ::saved_cells] && $cell in $::saved_cells} continue
+    cellname filepath $cell $::layout_dir
+    lappend cells $cell
+    lappend ::saved_cells $cell
+}
+writeall force {*}$cells
+puts "supply_decap: saved $::layout_dir/supply_decap.mag"
