@@ -5,12 +5,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := lna_stage1 cap_bank bias_dac lna_stage2 supply_decap
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIG := signoff/kowtrim_lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 BENCHES := function sparam noise power trim
 TYPICAL := tt_1v20_27c
+CORNERS := tt_1v20_27c,ss_1v08_85c,ss_1v08_m40c,ff_1v32_m40c,ss_1v08_m40c_bcs
 CROSSINGS := x_ss_1v32_m40c,x_ff_1v08_85c,x_ff_1v32_m40c_bcs,x_ff_1v08_85c_bcs,x_ss_1v08_85c_wcs
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings test pytest signoff pending clean
+.PHONY: setup netlist layout sim crossings bias-decks trim64 test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
 setup: build/setup.stamp
@@ -29,10 +31,9 @@ build/schematic/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "missing symbol in $<"; rm -f $@; exit 1; }
 
-# Gather lna_core and its leaves for LVS, without the wire loads that the layout replaces
+# Gather lna_core and its leaves for LVS
 build/schematic/lna_core.spice: $(NETLISTS) spice/lna_core.spice
-	cat $(NETLISTS) > $@
-	grep -v '^xwires ' spice/lna_core.spice >> $@
+	cat $(NETLISTS) spice/lna_core.spice > $@
 
 # Draw the core from its scripts
 layout: build/schematic/lna_core.spice
@@ -41,7 +42,7 @@ layout: build/schematic/lna_core.spice
 	@test -s build/layout/lna_core.gds || { echo "magic wrote no build/layout/lna_core.gds"; exit 1; }
 
 # Run every bench at the typical corner and print its rows
-sim: setup netlist
+sim: setup netlist layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(TYPICAL)"; \
 		signoff sim $(CONFIG) $$bench --corner $(TYPICAL) --samples 0 || exit 1; \
@@ -49,15 +50,31 @@ sim: setup netlist
 	@for bench in $(BENCHES); do cat build/signoff/kowtrim_lna.sim.$$bench/spec/table.md; echo; done
 
 # Run the shortest benches of every block at the crossings of the ranges, outside CI
-crossings: setup netlist
-	signoff sim sweeps/crossings.toml sparam sparam_package noise function --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings
-	cat build/crossings/spec/table.md
+crossings: setup netlist layout
+	signoff sim sweeps/crossings.toml sparam sparam_package noise function --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim sweeps/bias_dac_crossings.toml bias_dac_step bias_dac_startup --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings_bias_dac
+	cat build/crossings/spec/table.md build/crossings_bias_dac/spec/table.md
+
+# Run the bias_dac block decks at every corner, outside CI
+bias-decks: setup netlist
+	signoff sim sweeps/bias_dac.toml bias_dac_ratio bias_dac_step bias_dac_startup bias_dac_ramp --corner $(CORNERS) --samples 0 --schematic --out build/bias_dac_decks
+	cat build/bias_dac_decks/spec/table.md
+
+# Run the trim over 64 mismatch samples at the two corners that set the ITRIM range, outside CI
+trim64: setup netlist layout
+	signoff sim sweeps/trim64.toml trim --corner ss_1v08_m40c,ff_1v32_m40c --samples 64 --out build/trim64
+	cat build/trim64/spec/table.md
 
 pytest: setup
 	$(PYTHON) -m pytest
 
-signoff: setup netlist
+signoff: setup netlist layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
+
+# Plot the drawn core for the documentation
+doc/layout.png: layout
+	$(PYTHON) layout/plot.py build/layout/lna_core.gds $@
 
 pending:
 	@echo "== signoff/pending"

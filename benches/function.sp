@@ -23,6 +23,8 @@ set num_threads=1
 save vdd#branch v(rfout)
 
 * start up from EN with no signal at a coarse step
+alterparam pins_start=0
+reset
 tran 1n 1500n 0 1n
 let idd = -vdd#branch
 meas tran idd_final avg idd from=1300n to=1500n

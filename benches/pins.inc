@@ -1,9 +1,10 @@
 * Enable and trim pin drivers
 
-* Each pin is driven from a 1 kohm source, a small CMOS output, with 100 ps edges. The trims settle at 2 ns and EN
-* rises at 10 ns. The DC value of each source is its final level, so an operating point sees the chip enabled at
-* its codes. pins_start=1 starts a transient with every pin already at its final level.
-.param ctrim=8 itrim=8 pins_start=0
+* Each pin is driven from a 1 kohm source, a small CMOS output, with 100 ps edges. With pins_start=0 a transient
+* starts with every pin low, the trims rise at 2 ns and EN at 10 ns. With pins_start=1 every pin starts at its
+* final level, which an operating point needs too, because ngspice falls back to the time-zero levels when its
+* operating point search fails.
+.param ctrim=8 itrim=8 pins_start=1
 .param ct3_level={vdd*floor(ctrim/8)} ct2_level={vdd*(floor(ctrim/4)-2*floor(ctrim/8))}
 .param ct1_level={vdd*(floor(ctrim/2)-2*floor(ctrim/4))} ct0_level={vdd*(ctrim-2*floor(ctrim/2))}
 .param it3_level={vdd*floor(itrim/8)} it2_level={vdd*(floor(itrim/4)-2*floor(itrim/8))}

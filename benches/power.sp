@@ -21,7 +21,9 @@ rload rfout 0 50
 set num_threads=1
 save vdd#branch v(vdd)
 
-* idle current once enabled and settled
+* idle current once enabled from the disabled chip
+alterparam pins_start=0
+reset
 tran 1n 1500n 0 1n
 let supply_power = -vdd#branch*v(vdd)*1000
 meas tran power_idle avg supply_power from=1300n to=1500n

@@ -23,16 +23,21 @@ save vdd#branch v(rfin) vsrc#branch
 
 * Results are kept in shell variables, because every analysis opens a new plot and hides the vectors of the last.
 * Each measure starts from zero, because a failed measure keeps its old value.
+* Each transient starts disabled and raises EN at 10 ns. Each operating point has every pin at its final level,
+* so that an operating point that falls back to a transient search still finds the chip enabled.
 
 * reset codes, supply current from a transient after the enable edge, so that no operating point search is needed
 alterparam ctrim = 8
 alterparam itrim = 8
+alterparam pins_start = 0
 reset
 tran 1n 1u 0 1n
 let idd = -vdd#branch
 let idd_avg = 0
 meas tran idd_avg avg idd from=900n to=1u
 set idd_reset = "$&idd_avg"
+alterparam pins_start = 1
+reset
 op
 let idd_op = -vdd#branch*1000
 echo "idd_op_ma = $&idd_op"
@@ -45,8 +50,8 @@ meas ac s11 find reflection at=1.8e9
 echo "s11_untrim_db = $&s11"
 
 * bias first, because the bias moves the gate capacitance and with it the resonance
-* bias code from the linear DAC, I = Iunit*(24 + code), then the best of its neighbours
-let guess = floor(32*13.3e-3/$idd_reset - 24 + 0.5)
+* bias code from the linear DAC, I = Iunit*(12 + code), then the best of its neighbours
+let guess = floor(20*13.3e-3/$idd_reset - 12 + 0.5)
 set icode_guess = "$&guess"
 let candidates = vector(3) + guess - 1
 set icode_best = 8
@@ -55,6 +60,7 @@ foreach icode $&candidates
   if $icode >= 0
     if $icode <= 15
       alterparam itrim = $icode
+      alterparam pins_start = 0
       reset
       tran 1n 1u 0 1n
       let idd = -vdd#branch
@@ -87,6 +93,8 @@ foreach step 1 2 3 4
   set middle = "$&middle"
   alterparam ctrim = $middle
   reset
+  alterparam pins_start = 1
+  reset
   op
   let idd_op = -vdd#branch*1000
   echo "idd_op_ma = $&idd_op"
@@ -107,6 +115,8 @@ end
 if $f_low = 0
   alterparam ctrim = $low
   reset
+  alterparam pins_start = 1
+  reset
   op
   let idd_op = -vdd#branch*1000
   echo "idd_op_ma = $&idd_op"
@@ -118,6 +128,8 @@ if $f_low = 0
 end
 if $f_high = 0
   alterparam ctrim = $high
+  reset
+  alterparam pins_start = 1
   reset
   op
   let idd_op = -vdd#branch*1000
@@ -137,12 +149,15 @@ end
 alterparam ctrim = $ccode_best
 
 * check at the chosen codes
+alterparam pins_start = 0
 reset
 tran 1n 1u 0 1n
 let idd = -vdd#branch
 let idd_avg = 0
 meas tran idd_avg avg idd from=900n to=1u
 set idd_trim = "$&idd_avg"
+alterparam pins_start = 1
+reset
 op
 let idd_op = -vdd#branch*1000
 echo "idd_op_ma = $&idd_op"
@@ -161,6 +176,7 @@ echo "f_res_error_pct = $&f_res_error"
 * reset codes again, which must give the same chip
 alterparam ctrim = 8
 alterparam itrim = 8
+alterparam pins_start = 0
 reset
 tran 1n 1u 0 1n
 let idd = -vdd#branch

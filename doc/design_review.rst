@@ -86,3 +86,87 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
      - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice. It reads within ±5e-4 % over every
        sample of the signoff run made by .ci/run on a clean clone on 23 December 2026. That is the transient's
        tolerance, where a second chip would differ by percent.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its netlists and on runs of its own benches at the locked corners, at crossings of
+the ranges, and with a supply network added to the S-parameter bench. A further review of the changed plan added
+R19 to R23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - With VDD through 1 nH and VSS through 0.5 nH, K falls below 1 at ff_1v32_m40c, CTRIM 0, ITRIM 15. An
+       undamped 20 pF across the supply inside the macro makes it worse.
+     - serious
+     - Ls returns on its own pin LSGND, and the core holds 20 pF in series with 10 ohm (supply loop Q of 0.87).
+       See the note on instability through the shared ground wire.
+     - Bench sparam_package, project rows k_package and delta_package at every corner.
+   * - R14
+     - ss_1v08_m40c with resistors and capacitors at bcs gives S21 of 11.2 dB on the schematic, because rsil is
+       lowest there and Rq sets the tank's gain.
+     - serious
+     - The fifth locked corner ss_1v08_m40c_bcs. Rq raised from 47 to 60 ohm, with no change of current.
+     - Every locked row at ss_1v08_m40c_bcs.
+   * - R15
+     - The ITRIM code needed spans 10 to 15 over 16 samples at ss_1v08_m40c, and two samples end on code 15,
+       because the single narrow replicas set most of the spread.
+     - serious
+     - Replicas of at least two whole 5 um fingers, and the DAC's fixed part moved to centre the codes.
+     - The 64-sample trim run at ss_1v08_m40c and ff_1v32_m40c outside CI (make trim64), recorded in the note on
+       the trim range.
+   * - R16
+     - The AC runs start from an operating point with EN high, and the DAC's cascode loop has a second state at zero
+       current. Nothing showed that the operating point is the live one.
+     - moderate
+     - sparam, sparam_package, noise and every AC run of the trim bench print idd_op_ma.
+     - Project rows idd_op_sparam, idd_op_package, idd_op_noise and idd_op_trim, above 6.65 mA.
+   * - R17
+     - EN and the trim pins were driven by ideal sources.
+     - moderate
+     - Every bench drives them from 1 kohm with 100 ps edges (benches/pins.inc). This exposed the drivers' noise in
+       the bank switches, now fed through 100 kohm gate resistors.
+     - Every bench. Row nf.
+   * - R18
+     - The bias_dac figures of the design notes came from block decks that were not kept.
+     - moderate
+     - The block decks are kept under benches/ with a make target, and the notes name them.
+     - The bias_dac block decks and the notes that name them.
+   * - R19
+     - Taking the match's S-parameters at ITRIM 8 trims the resonance wrong when the bias step then moves ITRIM.
+     - serious
+     - Bias first, then the match at the returned ITRIM. Files carry both codes, and the match step refuses a file
+       that names other codes.
+     - Pending, with the Python trim procedure.
+   * - R20
+     - Ls and the RF source's ground share the VSS wire, which adds to the degeneration and costs about 1.2 dB of
+       S21.
+     - serious
+     - LSGND with its own 0.5 nH wire, counted in the 1.1 nH of degeneration.
+     - Project rows k_package, delta_package and s21_package at every corner.
+   * - R21
+     - Replicas of one whole finger would still spread the code by about one code, and 64 samples would need code
+       14.9 at ss_1v08_m40c.
+     - moderate
+     - At least two whole fingers for each replica and the DAC's fixed part moved.
+     - The 64-sample trim run.
+   * - R22
+     - A single-tone fit per stage leaves out stage 1's second-order products mixing in stage 2, so the model would
+       read 1 to 2 dB optimistic.
+     - moderate
+     - a2 per stage from the second harmonic, and the cross term 2·a1·a2·b2 in the cascade.
+     - Pending, with the behavioural model.
+   * - R23
+     - The plan's CPU estimate for the extracted run was stale.
+     - moderate
+     - The estimate starts from the measured run, and one extracted trim sample and one extracted sparam run are
+       timed as soon as the core extracts.
+     - The CI wall time recorded in the README.

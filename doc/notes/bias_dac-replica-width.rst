@@ -1,28 +1,70 @@
-Replicas at the density of M1 and M3 set too much current
-=========================================================
+Narrow replicas spread the bias code
+====================================
 
-The first replicas ran at the drain current density of M1 and M3 (MR1 2.5 um at 46.9 uA, MR3 2.0 um at 93.8 uA).
-At tt_1v20_27c and code 8 they set 6.97 mA in M1 and 9.03 mA in M3, against 6.0 mA and 7.0 mA.
+bias_dac sets the gates of M1 and M3 from replicas of them, fed by the DAC through a PMOS mirror. In the first cut
+each replica was part of one finger, 2.63 um for MR1 and 2.42 um for MR3, at L = 0.13 um. Over 16 mismatch samples
+the trim needed ITRIM codes 10 to 15 at ss_1v08_m40c and 3 to 8 at ff_1v32_m40c, and two samples ended on code 15
+(Design review, finding R15).
 
 Cause
 -----
 
-A finger narrower than M1's 5 um has a higher threshold, so at the same gate voltage a 2.5 um finger carries 12% to
-15% less current a micron. M3 also draws about 7% more at its 0.85 V drain than the diode-connected replica does at
-the same gate voltage.
+Two effects add up. The threshold mismatch of a narrow replica is large, 6.7 mV for 2.63 by 0.13 um in the kit's
+mismatch model of 3.9 mV um, and it moves the bias current of a sample by several codes. The two corners also need
+codes far apart without any mismatch. A diode-connected replica sits at its gate voltage, while M2 holds the drain
+of M1 at VDD less its own gate-source voltage and Rd holds the drain of M3 above its gate. With the first-cut
+schematic of bias_dac (commit 535c534) in place, the block deck bias_dac_step, run on 24 December 2026, needs code
+12.0 at ss_1v08_m40c and 5.0 at ff_1v32_m40c to set 13.3 mA.
 
 Fix
 ---
 
-The replica widths are set at typical, 2.765 um for MR1 and 2.49 um for MR3, which gives 6.03 mA and 6.99 mA. In a
-separate run of a 2.5 um replica against M1 and M3 at their drain voltages, the replica current that sets 6.0 mA and
-7.0 mA moved by -1.2% to +2.2% over the four corners. The cell's total current at code 8 stays within -5.2% to +2.1%
-of typical. The figures above come from block benches of bias_dac alone, run outside CI while the cell was designed. Their decks were not kept, so the figures can't be reproduced from the repository.
+MR1 and MR3 are now two whole 5 um fingers each, at L = 0.13 um and at the current density of M1 and M3, so their
+threshold spread falls to 3.4 mV. MR2, one 5 um finger of M2 with its gate on VDD, sits on MR1 as M2 sits on M1, so
+the drain of MR1 follows the drain of M1 over the corners. The replicas take 190 uA and 410 uA at code 8. The whole
+bias draws about 0.7 mA, and M1 and M3 carry 6.08 mA and 6.51 mA at tt_1v20_27c, so the supply still carries 13.3 mA.
+The larger DAC step that keeps the corners inside the code range is described in the note "Supply current steps
+less than the DAC".
 
-In the whole amplifier the same widths gave 5.73 mA in M1 and 6.82 mA in M3 (an operating point of kowtrim_lna at
-tt_1v20_27c, run outside CI). The supply current at the reset codes was 12.79 mA, 3.9% under its 13.3 mA target, in
-the full signoff run made before the change on 23 December 2026, and the ITRIM search of that run reached code 15 at
-ss_1v08_m40c. The replicas are now set in the whole amplifier instead, 2.63 um for MR1 and 2.42 um for MR3. The same
-operating point with both codes at reset then gives 6.03 mA in M1, 7.00 mA in M3 and
-13.27 mA from the supply. In the signoff run made by .ci/run on a clean clone on 23 December 2026, the worst bias error after trim is -1.55% (ss_1v08_m40c,
-16 mismatch samples) and the power at typical is 15.9 mW.
+The table comes from `signoff sim sweeps/bias_dac.toml bias_dac_step --corner NAME --samples 0 --schematic`, run on
+the schematics at each corner on 24 December 2026. The ratios compare the drain current of M1 with 32 times that of MR1, and the
+drain current of M3 with 15 times that of MR3, at code 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1 against MR1
+     - M3 against MR3
+     - Bias current
+     - Code for 13.3 mA
+   * - tt_1v20_27c
+     - -0.4%
+     - +5.7%
+     - 0.71 mA
+     - 8.03
+   * - ss_1v08_85c
+     - -2.2%
+     - +0.7%
+     - 0.69 mA
+     - 9.29
+   * - ss_1v08_m40c
+     - -2.0%
+     - +0.8%
+     - 0.68 mA
+     - 9.75
+   * - ff_1v32_m40c
+     - +4.1%
+     - +11.0%
+     - 0.72 mA
+     - 6.76
+   * - ss_1v08_m40c_bcs
+     - -2.0%
+     - +3.3%
+     - 0.68 mA
+     - 9.37
+
+M3 still runs up to 11% above its replica at ff_1v32_m40c, because its drain sits above its gate there while the
+drain of MR3 is its gate. Holding the drain of MR3 would take an amplifier, which the code range does not need. Over
+64 mismatch samples the trim now ends on codes 5 to 11 at the two corners, as the note "ITRIM range over 64
+mismatch samples" shows.

@@ -1,23 +1,68 @@
-Supply current spans less than the DAC
+Supply current steps less than the DAC
 ======================================
 
-The DAC current follows Iunit·(24 + code) to within 2% at every corner, but the supply current of M1, M3 and the bias together spans
--23.0% to +19.9% of its reset value at tt_1v20_27c, in steps of 2.83% to 2.89% rather than 3.1%. The other corners
-give the same span within 0.3%. The steps stay even, so the curve is linear to within 0.07 LSB.
+The DAC sets I = Iunit (12 + code), with Iunit = IREF/20, so each code moves the DAC current by 5% of its value at
+the reset code 8. Twelve fixed units replace the 24 of the first cut, whose step of 3.1% let the corners and the
+mismatch spread run past code 15. The supply current of M1, M3 and the bias together moves by less than the DAC,
+between 4.2% and 4.8% of its value at code 8, and stays within 0.2 LSB of a straight line.
+
+The table comes from `signoff sim sweeps/bias_dac.toml bias_dac_step --corner NAME --samples 0 --schematic`, run on
+the schematics at each corner on 24 December 2026. The deck takes the supply current at each code from a transient 1 us after the
+enable edge, as the trim bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 8
+     - Code 15
+     - Steps
+     - Bow
+   * - tt_1v20_27c
+     - 8.53 mA
+     - 13.29 mA
+     - 17.30 mA
+     - 4.26% to 4.57%
+     - 0.14 LSB
+   * - ss_1v08_85c
+     - 8.01 mA
+     - 12.59 mA
+     - 16.38 mA
+     - 4.21% to 4.66%
+     - 0.20 LSB
+   * - ss_1v08_m40c
+     - 7.73 mA
+     - 12.32 mA
+     - 16.16 mA
+     - 4.37% to 4.77%
+     - 0.17 LSB
+   * - ff_1v32_m40c
+     - 9.07 mA
+     - 14.06 mA
+     - 18.26 mA
+     - 4.22% to 4.54%
+     - 0.14 LSB
+   * - ss_1v08_m40c_bcs
+     - 7.84 mA
+     - 12.52 mA
+     - 16.45 mA
+     - 4.42% to 4.76%
+     - 0.15 LSB
 
 Cause
 -----
 
-Each replica is diode-connected, so its drain rises with the code while the drains of M1 and M3 are held at 0.5 V
-and 0.85 V. The ratio of device current to replica current therefore falls as the density rises, by 3% for M1 and
-5% for M3 from code 0 to code 15.
+The currents of M1 and M3 grow more slowly than those of their replicas. MR3 is diode-connected, so its drain rises
+with the code while the drop across Rd pulls the drain of M3 down. M3 runs 16.3% above its replica at code 0 and
+0.1% below it at code 15 at tt_1v20_27c. MR2 holds the drain of MR1 near that of M1, but its own drain is the gate of
+MR1, only a little above its source at tt_1v20_27c and ff_1v32_m40c, so it runs near triode there. M1 also returns
+through the series loss of Ls and the LSGND bond wire, which its replica does not see. M1 runs 3.9% above its replica
+at code 0 and 2.2% below it at code 15 at tt_1v20_27c. These ratios come from the same runs.
 
 Fix
 ---
 
-The cell is left as it is in this cut. The trim procedure must take the step as 2.86% of the reset current, or
-measure it, and not assume 3.1%. Removing the shortfall would need replicas whose drains are held at the drain
-voltages of M1 and M3 by a feedback loop.
-
-These figures come from block benches of bias_dac driving M1 and M3, run outside CI while the cell was designed. Their decks were not kept, so the figures can't be reproduced from the repository. They were taken with the replica widths of
-the first fix (2.765 um and 2.49 um), before the replicas were set in the whole amplifier.
+The trim does not rely on the step. The trim bench takes its first guess from the DAC law and then measures that
+code and its two neighbours, so the trimmed current lands within half a measured step of 13.3 mA. The Python trim
+procedure must do the same, or take the step as 4.5% of the current at the reset code.

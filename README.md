@@ -9,12 +9,15 @@ spread by writing codes instead of retuning the amplifier on each spin.
 ```
 RFIN --Lg--+ LNA_IN --[cap_bank C0 + CTRIM]-- G --M1--D1--M2-- TANK --+-- Lload -- VDD
                                               |                       +-- Ct, Rq -- VDD
-                                             SRC --Ls-- VSS           +--[Cc2]-- G3 --M3-- D3 --[Cdc]-- RFOUT
+                                             SRC --Ls-- LSGND         +--[Cc2]-- G3 --M3-- D3 --[Cdc]-- RFOUT
                                                                                   |      Rd to VDD
 IREF, EN, ITRIM[3:0] --[bias_dac]-- VB1 --Rb1--> G        VB3 --Rb3--> G3
+                                                           VDD --Cdec 20 pF--Rdec 10 ohm-- VSS
 ```
 
-Lg, Ls and Lload are lumped models outside the core (Q of 10, 15 and 8 at 1.8 GHz).
+Lg, Ls and Lload are lumped models outside the core (Q of 10, 15 and 8 at 1.8 GHz). Ls returns on its own pin
+LSGND, whose 0.5 nH bond wire completes the 1.1 nH of degeneration, so that stage 2's current does not flow in the
+input loop. Every bench draws that wire.
 
 ## Results at typical
 
@@ -62,12 +65,17 @@ clean-clone runs of .ci/run on 23 December 2026, on a machine with 8 cores. All 
 | RFIN | input | RF input, 50 ohm, DC at VSS through the source |
 | RFOUT | output | RF output, 50 ohm, AC coupled |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+| LSGND | ground | return of Ls, bonded to the board's ground on its own wire of 0.5 nH |
 | IREF | input | bias reference, 50 uA into the pin |
 | EN | input | enable, active high, CMOS levels on VDD |
 | CTRIM[3:0] | input | input capacitor code, reset 1000, a higher code lowers the resonance |
 | ITRIM[3:0] | input | bias current code, reset 1000, I = Iunit (24 + code) |
 
-With EN low the bias lines are pulled to VSS. The trim pins are static and may change while enabled.
+With EN low the bias lines are pulled to VSS. The trim pins are static and may change while enabled. Every bench
+drives EN and the trim pins from 1 kohm with 100 ps edges.
+
+The macro is stable with VDD fed through 1 nH and 0.1 ohm and VSS returned through 0.5 nH and 0.1 ohm, with no
+decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench holds that network.
 
 ## Sources
 
