@@ -12,7 +12,7 @@ CORNERS := tt_1v20_27c,ss_1v08_85c,ss_1v08_m40c,ff_1v32_m40c,ss_1v08_m40c_bcs
 CROSSINGS := x_ss_1v32_m40c,x_ff_1v08_85c,x_ff_1v32_m40c_bcs,x_ff_1v08_85c_bcs,x_ss_1v08_85c_wcs
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 test pytest signoff pending clean
+.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
 setup: build/setup.stamp
@@ -64,6 +64,11 @@ bias-decks: setup netlist
 trim64: setup netlist layout
 	signoff sim sweeps/trim64.toml trim --corner ss_1v08_m40c,ff_1v32_m40c --samples 64 --out build/trim64
 	cat build/trim64/spec/table.md
+
+# Run the signal path on the core extracted with wire resistance, outside CI
+rc-check: setup netlist layout
+	signoff sim sweeps/rc.toml sparam noise --corner $(CORNERS) --samples 0 --out build/rc_check
+	cat build/rc_check/spec/table.md
 
 pytest: setup
 	$(PYTHON) -m pytest

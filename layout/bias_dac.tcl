@@ -47,7 +47,11 @@ namespace eval bias_dac {
 
     # Spines on the left, the filter outputs first so the caps reach them
     variable spine_order {VB1 VB3 IREF EN ITRIM3 VSS ITRIM2 ITRIM1 ITRIM0 VDD ENB ENI
-        NUF NU3 NU2 NU1 NU0 SUM YB VC PG RT R1 R1DRAIN R3}
+        NUF NU3 NU2 NU1 NU0 SUM YB VC PG RT R1 R1DRAIN R3 R1K R3K}
+    # R1K and R3K are second spines of R1 and R3 that carry no current. They take the filter resistors to the
+    # replicas' own row, so VB1 and VB3 see the replicas' gates and not the drop of the mirror's current along R1
+    # and R3, which set M1 and M3 about 10 and 20 mV high.
+    variable kelvin_nets {R1 R3}
     variable bottom_pins {IREF EN ITRIM3 ITRIM2 ITRIM1 ITRIM0 VSS}
     variable top_pins {VB1 VB3 VDD}
     variable ports {IREF EN ITRIM3 ITRIM2 ITRIM1 ITRIM0 VB1 VB3 VDD VSS}
@@ -62,63 +66,10 @@ namespace eval bias_dac {
     array set tracks {}
 }
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 puts "bias_dac: drawing into $::layout_dir"
-
-# Round to the 5 nm grid
-proc bias_dac::grid {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3f [expr {round($value * 200) / 200.0}]]}
-    return $values
-}
-
-proc bias_dac::to_box {x1 y1 x2 y2} {
-    lassign [grid $x1 $y1 $x2 $y2] x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc bias_dac::rect {layer x1 y1 x2 y2} {
-    to_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-proc bias_dac::stack {x1 y1 x2 y2 args} {
-    to_box $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
-}
-
-proc bias_dac::place {instance x y generator args} {
-    to_box $x $y $x $y
-    magic::gencell $generator $instance {*}$args
-}
-
-# Write a GDS cell of plain rectangles, given as layer datatype x1 y1 x2 y2 in um
-proc bias_dac::write_gds {path name rects} {
-    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set records [list 0x0002 [binary format S 600] 0x0102 $stamp]
-    set text $name
-    if {[string length $text] % 2} {append text "\0"}
-    lappend records 0x0206 $text 0x0305 [binary decode hex 3E4189374BC6A7EF3944B82FA09B5A51]
-    lappend records 0x0502 $stamp 0x0606 $text
-    foreach rect $rects {
-        lassign $rect layer datatype x1 y1 x2 y2
-        set points {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-        }
-        lappend records 0x0800 "" 0x0D02 [binary format S $layer] 0x0E02 [binary format S $datatype]
-        lappend records 0x1003 [binary format I* $points] 0x1100 ""
-    }
-    lappend records 0x0700 "" 0x0400 ""
-    set data ""
-    foreach {type payload} $records {
-        append data [binary format SS [expr {[string length $payload] + 4}] $type] $payload
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel $data
-    close $channel
-}
 
 # Lay out unit counts on an odd grid, each unit opposite its twin through the centre
 proc bias_dac::arrange {counts columns} {
@@ -194,7 +145,7 @@ proc bias_dac::transistor {instance kind w l nf x y_a dnet gnet snet tie} {
         set xk [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         if {$k % 2 == 0} {
             rect m2 [expr {$xk - 0.1}] [expr {$y_a - 0.85}] [expr {$xk + 0.1}] $cy
-            stack [expr {$xk - 0.1}] [expr {$y_a - 0.8}] [expr {$xk + 0.1}] [expr {$y_a - 0.45}] via2
+            vias [expr {$xk - 0.1}] [expr {$y_a - 0.8}] [expr {$xk + 0.1}] [expr {$y_a - 0.45}] via2
             lappend drains $xk
         } else {
             rect m2 [expr {$xk - 0.1}] [expr {$y_a - 1.65}] [expr {$xk + 0.1}] $cy
@@ -204,23 +155,30 @@ proc bias_dac::transistor {instance kind w l nf x y_a dnet gnet snet tie} {
     rect m3 [expr {[lindex $drains 0] - 0.15}] [expr {$y_a - 0.85}] [expr {[lindex $drains end] + 0.15}] [expr {$y_a - 0.4}]
     rect m2 [expr {[lindex $sources 0] - 0.1}] [expr {$y_a - 1.65}] [expr {[lindex $sources end] + 0.1}] [expr {$y_a - 1.35}]
     set source_x [lindex $sources 0]
-    stack [expr {$source_x - 0.1}] [expr {$y_a - 1.65}] [expr {$source_x + 0.1}] [expr {$y_a - 1.35}] via2
+    vias [expr {$source_x - 0.1}] [expr {$y_a - 1.65}] [expr {$source_x + 0.1}] [expr {$y_a - 1.35}] via2
+
+    # A single finger on the tie takes its source down through a column of via2 cuts, since one cut of about
+    # 20 ohm lifts a replica's source by some millivolts against the stage that it sets
+    if {$nf == 1 && $snet eq $tie} {
+        rect m3 [expr {$source_x - 0.15}] [expr {$y_a - 1.65}] [expr {$source_x + 0.15}] [expr {$y_a - 0.1}]
+        vias [expr {$source_x - 0.1}] [expr {$y_a - 1.65}] [expr {$source_x + 0.1}] [expr {$y_a - 0.1}] via2
+    }
 
     # A long gate takes its via over the channel, a short one beside the last stripe
     if {$l >= 0.66} {
         set gate_x $cx
         set right [expr {$cx + $bar + 0.15}]
         rect m1 [expr {$cx - 0.3}] [expr {$top + 0.045}] [expr {$cx + 0.3}] [expr {$top + 0.27}]
-        stack [expr {$cx - 0.1}] [expr {$top + 0.06}] [expr {$cx + 0.1}] [expr {$top + 0.26}] via1
+        vias [expr {$cx - 0.1}] [expr {$top + 0.06}] [expr {$cx + 0.1}] [expr {$top + 0.26}] via1
         rect m2 [expr {$cx - 0.25}] [expr {$top + 0.01}] [expr {$cx + 0.25}] [expr {$top + 0.6}]
     } else {
         set gate_x [expr {$cx + $bar + 0.55}]
         set right [expr {$cx + $bar + 0.75}]
         rect m1 [expr {$cx + $bar - 0.1}] [expr {$top + 0.02}] [expr {$cx + $bar + 0.75}] [expr {$top + 0.25}]
-        stack [expr {$gate_x - 0.1}] [expr {$top + 0.035}] [expr {$gate_x + 0.1}] [expr {$top + 0.235}] via1
+        vias [expr {$gate_x - 0.1}] [expr {$top + 0.035}] [expr {$gate_x + 0.1}] [expr {$top + 0.235}] via1
         rect m2 [expr {$gate_x - 0.15}] [expr {$top - 0.015}] [expr {$gate_x + 0.15}] [expr {$top + 0.6}]
     }
-    stack [expr {$gate_x - 0.1}] [expr {$top + 0.33}] [expr {$gate_x + 0.1}] [expr {$top + 0.53}] via2
+    vias [expr {$gate_x - 0.1}] [expr {$top + 0.33}] [expr {$gate_x + 0.1}] [expr {$top + 0.53}] via2
 
     # A dummy takes all three terminals down to the tie
     set dummy [expr {$dnet eq $tie && $gnet eq $tie && $snet eq $tie}]
@@ -300,7 +258,11 @@ proc bias_dac::row {kind items} {
         } else {
             rect m3 [expr {$x - 0.15}] $t1 [expr {$x + 0.15}] [expr {$y + 0.1}]
         }
-        stack [expr {$x - 0.15}] [expr {max($t1, ($t1 + $t2) / 2.0 - 0.15)}] [expr {$x + 0.15}] [expr {min($t2, ($t1 + $t2) / 2.0 + 0.15)}] via2
+        if {$key eq "down,$tie"} {
+            vias [expr {$x - 0.15}] $t1 [expr {$x + 0.15}] $t2 via2
+        } else {
+            vias [expr {$x - 0.15}] [expr {max($t1, ($t1 + $t2) / 2.0 - 0.15)}] [expr {$x + 0.15}] [expr {min($t2, ($t1 + $t2) / 2.0 + 0.15)}] via2
+        }
         lappend reach($key) $x
     }
     foreach key [array names reach] {
@@ -324,16 +286,16 @@ proc bias_dac::row {kind items} {
         rect nwell [expr {$x1 - 0.6}] [expr {$y_r - 0.6}] [expr {$x2 + 0.6}] $well_top
     }
     rect $diffusion $x1 $y_r $x2 [expr {$y_r + $tap_height}]
-    stack [expr {$x1 + 0.07}] [expr {$y_r + 0.07}] [expr {$x2 - 0.07}] [expr {$y_r + $tap_height - 0.07}] $contact
+    vias [expr {$x1 + 0.07}] [expr {$y_r + 0.07}] [expr {$x2 - 0.07}] [expr {$y_r + $tap_height - 0.07}] $contact
     rect m1 [expr {$x1 + 0.02}] [expr {$y_r + 0.07}] [expr {$x2 - 0.02}] [expr {$y_r + $tap_height - 0.07}]
-    stack [expr {$x1 + 0.1}] [expr {$y_r + 0.2}] [expr {$x2 - 0.1}] [expr {$y_r + $tap_height - 0.2}] via1
+    vias [expr {$x1 + 0.1}] [expr {$y_r + 0.2}] [expr {$x2 - 0.1}] [expr {$y_r + $tap_height - 0.2}] via1
     lassign $track(down,$tie) t1 t2
     rect m2 $x1 $t1 $x2 $t2
     lappend tracks($tie) [list $x1 $t1 $t2]
 
     set cursor [expr {$top + 0.45 + $track_pitch * [llength $up] + 0.5}]
     incr rows_drawn
-    puts "bias_dac: row $rows_drawn ($kind) of [llength $items] devices, [grid $y_r] to [grid $cursor] um"
+    puts "bias_dac: row $rows_drawn ($kind) of [llength $items] devices, [snap $y_r] to [snap $cursor] um"
 }
 
 # Draw a row of resistors lying along x, each end taken up to a track
@@ -373,16 +335,16 @@ proc bias_dac::resistor_row {items} {
         set dx [expr {$l / 2.0 + 0.43 + 0.18}]
         set layers [expr {$generator eq "rhigh" ? {{7 0} {111 0}} : {{111 0}}}]
         foreach layer $layers {
-            lappend markers [list {*}$layer {*}[grid [expr {$cx - $dx}] [expr {$cy - $w / 2.0 - 0.18}] \
+            lappend markers [list {*}$layer {*}[snap [expr {$cx - $dx}] [expr {$cy - $w / 2.0 - 0.18}] \
                 [expr {$cx + $dx}] [expr {$cy + $w / 2.0 + 0.18}]]]
         }
         rect m1 [expr {$cx - 1.0}] [expr {$y_r + 0.5}] [expr {$cx + 1.0}] [expr {$ring_y + 0.15}]
         foreach end [list [expr {$cx - $l / 2.0 - 0.24}] [expr {$cx + $l / 2.0 + 0.24}]] net [list $left_net $right_net] {
             lassign $track($net) t1 t2
             rect m2 [expr {$end - 0.3}] [expr {$cy - 0.3}] [expr {$end + 0.3}] [expr {$cy + 0.3}]
-            stack [expr {$end - 0.2}] [expr {$cy - 0.2}] [expr {$end + 0.2}] [expr {$cy + 0.2}] via2
+            vias [expr {$end - 0.2}] [expr {$cy - 0.2}] [expr {$end + 0.2}] [expr {$cy + 0.2}] via2
             rect m3 [expr {$end - 0.15}] [expr {$cy - 0.3}] [expr {$end + 0.15}] $t2
-            stack [expr {$end - 0.15}] $t1 [expr {$end + 0.15}] $t2 via2
+            vias [expr {$end - 0.15}] $t1 [expr {$end + 0.15}] $t2 via2
             lappend reach($net) $end
         }
         set x [expr {$x + 2 * $half + $resistor_gap}]
@@ -400,15 +362,15 @@ proc bias_dac::resistor_row {items} {
     set x1 [expr {$row_x - 0.3}]
     set x2 [expr {$right + 0.3}]
     rect psd $x1 $y_r $x2 [expr {$y_r + $tap_height}]
-    stack [expr {$x1 + 0.07}] [expr {$y_r + 0.07}] [expr {$x2 - 0.07}] [expr {$y_r + $tap_height - 0.07}] psc
+    vias [expr {$x1 + 0.07}] [expr {$y_r + 0.07}] [expr {$x2 - 0.07}] [expr {$y_r + $tap_height - 0.07}] psc
     rect m1 [expr {$x1 + 0.02}] [expr {$y_r + 0.07}] [expr {$x2 - 0.02}] [expr {$y_r + $tap_height - 0.07}]
-    stack [expr {$x1 + 0.1}] [expr {$y_r + 0.2}] [expr {$x2 - 0.1}] [expr {$y_r + $tap_height - 0.2}] via1
+    vias [expr {$x1 + 0.1}] [expr {$y_r + 0.2}] [expr {$x2 - 0.1}] [expr {$y_r + $tap_height - 0.2}] via1
     rect m2 $x1 [expr {$y_r + 0.07}] $x2 [expr {$y_r + $tap_height - 0.07}]
     lappend tracks(VSS) [list $x1 [expr {$y_r + 0.07}] [expr {$y_r + $tap_height - 0.07}]]
 
     set cursor [expr {$top + 0.45 + $track_pitch * [llength $up] + 0.5}]
     incr rows_drawn
-    puts "bias_dac: row $rows_drawn (resistors) of [llength $items] devices, [grid $y_r] to [grid $cursor] um"
+    puts "bias_dac: row $rows_drawn (resistors) of [llength $items] devices, [snap $y_r] to [snap $cursor] um"
 }
 
 # List the rows of one unit array, a dummy at each end of every row
@@ -432,23 +394,16 @@ proc bias_dac::unit_rows {kind prefix size counts columns} {
     return $lines
 }
 
+# Label a port, numbered as the level above expects
 proc bias_dac::port_label {name index layer x1 y1 x2 y2 x y} {
-    to_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-    set ::pin(bias_dac.$name) [list {*}[grid $x $y] $layer]
+    block_label bias_dac $name $layer $x1 $y1 $x2 $y2 {*}[snap $x $y] $index
 }
 
 # Tcl looks up a plain name in the global namespace inside namespace eval, so the drawing runs in a
 # procedure and cannot overwrite the top script's variables.
 proc bias_dac::draw {} {
     foreach name [info vars ::bias_dac::*] {variable [namespace tail $name]}
-    units microns
-    catch {cellname create bias_dac}
-    load bias_dac -silent
-    box values 0 0 0 0
-    select top cell
-    delete
+    open_block bias_dac
 
     # The first spine sits 0.7 um in, where the TopMetal1 around its TopVia1 meets the left edge.
     # A pin's spine keeps 1.5 um from its neighbours, so the level above can widen it on metal3.
@@ -487,7 +442,8 @@ proc bias_dac::draw {} {
     lappend items {*}[lindex [unit_rows n MC $cascode_unit $cascode_units $cascodes] 0]
     set replicas 0
     foreach {type count} $replica_units {incr replicas $count}
-    lappend items {*}[lindex [unit_rows n MR $replica_unit $replica_units $replicas] 0]
+    # The replicas come first, next to the spines, so the mirror's current reaches them along a short track
+    set items [concat [lindex [unit_rows n MR $replica_unit $replica_units $replicas] 0] $items]
     row n $items
 
     # Reference, DAC units and the YB diode, interleaved
@@ -517,8 +473,14 @@ proc bias_dac::draw {} {
     }
     lappend first_row [list RF1 rppd {*}[dict get $filter_resistors RF1] R1 VB1]
     lappend second_row [list RF3 rppd {*}[dict get $filter_resistors RF3] R3 VB3]
+    foreach net $kelvin_nets {set mirror_tracks($net) [llength $tracks($net)]}
     resistor_row $first_row
     resistor_row $second_row
+    foreach net $kelvin_nets {
+        set count $mirror_tracks($net)
+        set tracks(${net}K) [concat [lrange $tracks($net) 0 0] [lrange $tracks($net) $count end]]
+        set tracks($net) [lrange $tracks($net) 0 [expr {$count - 1}]]
+    }
     set height [expr {$cursor + 0.5}]
     set width [expr {$row_right + 1.0}]
 
@@ -529,13 +491,13 @@ proc bias_dac::draw {} {
     foreach cap {CF1 CF3} net {VB1 VB3} {
         place $cap $cap_x $cap_y sg13g2::cap_cmim w $filter_cap l $filter_cap
         set vss_x [dict get $spine_x VSS]
-        stack [expr {$vss_x - 0.15}] [expr {$cap_y + 0.1}] [expr {$vss_x + 0.15}] [expr {$cap_y + $plate - 0.1}] via3 via4
+        vias [expr {$vss_x - 0.15}] [expr {$cap_y + 0.1}] [expr {$vss_x + 0.15}] [expr {$cap_y + $plate - 0.1}] via3 via4
         lappend tracks(VSS) [list $vss_x $cap_y [expr {$cap_y + $plate}]]
         set x [dict get $spine_x $net]
         set y [expr {$cap_y + $plate / 2.0}]
         rect m5 [expr {$x - 0.5}] [expr {$y - 2.0}] [expr {$x + 0.5}] [expr {$y + 1.0}]
-        stack [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] via5
-        stack [expr {$x - 0.15}] [expr {$y - 1.9}] [expr {$x + 0.15}] [expr {$y - 1.1}] via3 via4
+        vias [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}] via5
+        vias [expr {$x - 0.15}] [expr {$y - 1.9}] [expr {$x + 0.15}] [expr {$y - 1.1}] via3 via4
         rect m6 [expr {$x - 0.7}] [expr {$y - 1.0}] [expr {$cap_x + 3.0}] [expr {$y + 1.0}]
         lappend tracks($net) [list $x [expr {$y - 2.0}] [expr {$y + 1.0}]]
         set cap_y [expr {$cap_y + $plate + 3.0}]
@@ -554,7 +516,7 @@ proc bias_dac::draw {} {
             lassign $item x1 t1 t2
             if {$x1 > $x} {
                 rect m2 [expr {$x - 0.15}] $t1 $x1 $t2
-                stack [expr {$x - 0.15}] [expr {max($t1, ($t1 + $t2) / 2.0 - 0.15)}] [expr {$x + 0.15}] [expr {min($t2, ($t1 + $t2) / 2.0 + 0.15)}] via2
+                vias [expr {$x - 0.15}] $t1 [expr {$x + 0.15}] $t2 via2
             }
             set low [expr {min($low, $t1)}]
             set high [expr {max($high, $t2)}]
@@ -593,7 +555,7 @@ proc bias_dac::draw {} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     if {$x1 < -0.001 || $y1 < -0.001 || $y2 > $height + 0.001} {error "bias_dac: drawn outside 0 0 $width $height"}
-    set ::size(bias_dac) [grid $x2 $height]
+    set ::size(bias_dac) [snap $x2 $height]
     set cells [concat bias_dac [cellname list children bias_dac]]
     foreach cell $cells {cellname filepath $cell $::layout_dir}
     writeall force {*}$cells

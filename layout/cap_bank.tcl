@@ -44,39 +44,10 @@ namespace eval cap_bank {
     variable group_order {3 2 0 1}    ;# X0 has one unit, so its switch sits under the middle column
 }
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 puts "cap_bank: drawing into $::layout_dir"
-
-# Round to the 5 nm grid
-proc cap_bank::grid {args} {
-    set values {}
-    foreach value $args {lappend values [format %.3f [expr {round($value * 200) / 200.0}]]}
-    return $values
-}
-
-proc cap_bank::to_box {x1 y1 x2 y2} {
-    lassign [grid $x1 $y1 $x2 $y2] x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-}
-
-proc cap_bank::rect {layer x1 y1 x2 y2} {
-    to_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-proc cap_bank::stack {x1 y1 x2 y2 args} {
-    to_box $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
-}
-
-# Place a kit device with its lower left corner at x y
-proc cap_bank::place {instance x y generator args} {
-    to_box $x $y $x $y
-    magic::gencell $generator $instance {*}$args
-    select cell $instance
-    return [box values]
-}
 
 # Place a rhigh lying along x with its guard ring's lower left corner at x y and mark its body
 proc cap_bank::resistor {instance x y size} {
@@ -93,60 +64,26 @@ proc cap_bank::resistor {instance x y size} {
     set dx [expr {$length / 2.0 + $resistor_poly + 0.18}]
     set dy [expr {$width / 2.0 + 0.18}]
     foreach layer {{7 0} {111 0}} {
-        lappend markers [list {*}$layer {*}[grid [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]]
+        lappend markers [list {*}$layer {*}[snap [expr {$cx - $dx}] [expr {$cy - $dy}] [expr {$cx + $dx}] [expr {$cy + $dy}]]]
     }
 }
 
 # Widen a resistor contact's Metal2 and lift it to metal3
 proc cap_bank::resistor_pad {x y} {
     rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    stack [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] via2
+    vias [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] via2
 }
 
+# Label a port, numbered as the level above expects
 proc cap_bank::port_label {name index layer x1 y1 x2 y2 x y} {
-    to_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-    set ::pin(cap_bank.$name) [list {*}[grid $x $y] $layer]
-}
-
-# Write a GDS cell of plain rectangles, given as layer datatype x1 y1 x2 y2 in um
-proc cap_bank::write_gds {path name rects} {
-    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set records [list 0x0002 [binary format S 600] 0x0102 $stamp]
-    set text $name
-    if {[string length $text] % 2} {append text "\0"}
-    lappend records 0x0206 $text 0x0305 [binary decode hex 3E4189374BC6A7EF3944B82FA09B5A51]
-    lappend records 0x0502 $stamp 0x0606 $text
-    foreach rect $rects {
-        lassign $rect layer datatype x1 y1 x2 y2
-        set points {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-        }
-        lappend records 0x0800 "" 0x0D02 [binary format S $layer] 0x0E02 [binary format S $datatype]
-        lappend records 0x1003 [binary format I* $points] 0x1100 ""
-    }
-    lappend records 0x0700 "" 0x0400 ""
-    set data ""
-    foreach {type payload} $records {
-        append data [binary format SS [expr {[string length $payload] + 4}] $type] $payload
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel $data
-    close $channel
+    block_label cap_bank $name $layer $x1 $y1 $x2 $y2 {*}[snap $x $y] $index
 }
 
 # Tcl looks up a plain name in the global namespace inside namespace eval, so the drawing runs in a
 # procedure and cannot overwrite the top script's variables.
 proc cap_bank::draw {} {
     foreach name [info vars ::cap_bank::*] {variable [namespace tail $name]}
-    units microns
-    catch {cellname create cap_bank}
-    load cap_bank -silent
-    box values 0 0 0 0
-    select top cell
-    delete
+    open_block cap_bank
 
     set pitch_x [expr {$plate_side + $channel}]
     set pitch_y [expr {$plate_side + $row_gap}]
@@ -219,11 +156,11 @@ proc cap_bank::draw {} {
     }
     set short_x [expr {$plate_x(0) + $plate_side + 1.9}]
     set short_y [expr {$plate_y(0) + $plate_side / 2.0 - 0.5}]
-    stack $short_x $short_y [expr {$short_x + 1.0}] [expr {$short_y + 1.0}] via5
+    vias $short_x $short_y [expr {$short_x + 1.0}] [expr {$short_y + 1.0}] via5
     set vss_x1 [expr {$plate_x(0) + 0.05}]
     set vss_x2 [expr {$vss_x1 + 0.5}]
     set corner_y [expr {$plate_y(0) + 0.05}]
-    stack $vss_x1 $corner_y $vss_x2 [expr {$corner_y + 0.5}] via1 via2 via3 via4
+    vias $vss_x1 $corner_y $vss_x2 [expr {$corner_y + 0.5}] via1 via2 via3 via4
     rect m1 $vss_x1 0 $vss_x2 [expr {$corner_y + 0.5}]
 
     # Take G from the middle row out of the right edge
@@ -234,10 +171,12 @@ proc cap_bank::draw {} {
     rect m6 [expr {$plate_x([expr {$last - 1}]) + $plate_side - 1.7}] [expr {$g_y - 1.5}] \
         [expr {$channel_x + 3.0}] [expr {$g_y + 1.5}]
     rect m5 [expr {$channel_x + 0.8}] [expr {$g_y - 1.5}] [expr {$channel_x + 4.0}] [expr {$g_y + 1.5}]
-    stack [expr {$channel_x + 1.1}] [expr {$g_y - 0.5}] [expr {$channel_x + 2.1}] [expr {$g_y + 0.5}] via5
-    rect m4 [expr {$channel_x + 2.5}] [expr {$g_y - 0.7}] [expr {$channel_x + 3.9}] [expr {$g_y + 0.7}]
-    rect m3 [expr {$channel_x + 2.5}] [expr {$g_y - 0.7}] $width [expr {$g_y + 0.7}]
-    stack [expr {$channel_x + 2.6}] [expr {$g_y - 0.6}] [expr {$channel_x + 3.8}] [expr {$g_y + 0.6}] via3 via4
+    # G carries the whole input current, so each via of its stack is an array of cuts: single cuts of about
+    # 20 ohm put 10 ohm in series with the gate, which the extraction with wire resistance showed as 0.8 dB of noise
+    vias [expr {$channel_x + 1.1}] [expr {$g_y - 1.0}] [expr {$channel_x + 2.1}] [expr {$g_y + 1.0}] via5
+    rect m4 [expr {$channel_x + 2.5}] [expr {$g_y - 1.5}] [expr {$channel_x + 3.9}] [expr {$g_y + 1.5}]
+    rect m3 [expr {$channel_x + 2.5}] [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}]
+    vias [expr {$channel_x + 2.6}] [expr {$g_y - 1.4}] [expr {$channel_x + 3.8}] [expr {$g_y + 1.4}] via3 via4
 
     # Drop each unit's plate through a via stack and a stub across its channel
     for {set r 1} {$r < $rows - 1} {incr r} {
@@ -250,9 +189,9 @@ proc cap_bank::draw {} {
                 rect $layer [expr {$x + 3.5}] [expr {$y + 0.5}] [expr {$x + 4.2}] [expr {$y + 1.5}]
             }
             rect m2 [expr {$x + 0.5}] [expr {$y + 0.6}] [expr {$x + 4.2}] [expr {$y + 1.4}]
-            stack [expr {$x + 3.6}] [expr {$y + 0.65}] [expr {$x + 4.1}] [expr {$y + 1.35}] via2 via3 via4
+            vias [expr {$x + 3.6}] [expr {$y + 0.65}] [expr {$x + 4.1}] [expr {$y + 1.35}] via2 via3 via4
             set line_x [expr {$x + [dict get $slot $bit]}]
-            stack $line_x [expr {$y + 0.7}] [expr {$line_x + 0.5}] [expr {$y + 1.3}] via2
+            vias $line_x [expr {$y + 0.7}] [expr {$line_x + 0.5}] [expr {$y + 1.3}] via2
             set key $c,$bit
             if {![info exists line_top($key)] || $line_top($key) < $y + 1.4} {
                 set line_top($key) [expr {$y + 1.4}]
@@ -266,7 +205,7 @@ proc cap_bank::draw {} {
         lassign [split $key ,] c bit
         set line_x [expr {$plate_x($c) - $channel + [dict get $slot $bit]}]
         rect m3 $line_x $bus_low($bit) [expr {$line_x + 0.5}] $line_top($key)
-        stack $line_x [expr {$bus_low($bit) + 0.05}] [expr {$line_x + 0.5}] [expr {$bus_high($bit) - 0.05}] via2
+        vias $line_x [expr {$bus_low($bit) + 0.05}] [expr {$line_x + 0.5}] [expr {$bus_high($bit) - 0.05}] via2
     }
     puts "cap_bank: [array size line_top] bit lines"
 
@@ -298,7 +237,7 @@ proc cap_bank::draw {} {
             w $switch_finger l $switch_length nf $fingers guard 1 conn_gates 1
         set switch_cx [expr {$switch_x + $half}]
         set source_x [expr {$switch_x + 2 * $half + 1.0}]
-        puts "cap_bank: bit $bit return at [grid $group_x], switch at [grid $switch_x], $fingers fingers"
+        puts "cap_bank: bit $bit return at [snap $group_x], switch at [snap $switch_x], $fingers fingers"
 
         # Join the drains on metal3 to the upper return end and raise X to its bus
         set upper1 [expr {$switch_cy + 0.4}]
@@ -308,12 +247,12 @@ proc cap_bank::draw {} {
         rect m3 [expr {$upper_x - 0.25}] $upper1 [expr {$last_drain + 0.1}] $upper2
         for {set k 0} {$k <= $fingers} {incr k 2} {
             set x [expr {$switch_cx + ($k - $fingers / 2.0) * $finger_pitch}]
-            stack [expr {$x - 0.1}] [expr {$upper1 + 0.1}] [expr {$x + 0.1}] [expr {$upper2 - 0.1}] via2
+            vias [expr {$x - 0.1}] [expr {$upper1 + 0.1}] [expr {$x + 0.1}] [expr {$upper2 - 0.1}] via2
         }
         foreach end [list $upper_x $lower_x] bus [list $bit in] {
             resistor_pad $end $resistor_cy
             rect m3 [expr {$end - 0.25}] [expr {$resistor_cy - 0.3}] [expr {$end + 0.25}] $bus_high($bus)
-            stack [expr {$end - 0.2}] [expr {$bus_low($bus) + 0.05}] [expr {$end + 0.2}] [expr {$bus_high($bus) - 0.05}] via2
+            vias [expr {$end - 0.2}] [expr {$bus_low($bus) + 0.05}] [expr {$end + 0.2}] [expr {$bus_high($bus) - 0.05}] via2
             lappend bus_x($bus) [expr {$end - 0.25}] [expr {$end + 0.25}]
         }
 
@@ -324,10 +263,10 @@ proc cap_bank::draw {} {
         rect m3 [expr {$first_source - 0.1}] $lower1 [expr {$source_x + 0.25}] $lower2
         for {set k 1} {$k <= $fingers} {incr k 2} {
             set x [expr {$switch_cx + ($k - $fingers / 2.0) * $finger_pitch}]
-            stack [expr {$x - 0.1}] [expr {$lower1 + 0.1}] [expr {$x + 0.1}] [expr {$lower2 - 0.1}] via2
+            vias [expr {$x - 0.1}] [expr {$lower1 + 0.1}] [expr {$x + 0.1}] [expr {$lower2 - 0.1}] via2
         }
         rect m3 [expr {$source_x - 0.25}] $lower1 [expr {$source_x + 0.25}] $bus_high(in)
-        stack [expr {$source_x - 0.2}] [expr {$bus_low(in) + 0.05}] [expr {$source_x + 0.2}] [expr {$bus_high(in) - 0.05}] via2
+        vias [expr {$source_x - 0.2}] [expr {$bus_low(in) + 0.05}] [expr {$source_x + 0.2}] [expr {$bus_high(in) - 0.05}] via2
         lappend bus_x(in) [expr {$source_x + 0.25}]
 
         # Join the gate contacts on metal2, the lower row out to the gate line
@@ -339,7 +278,7 @@ proc cap_bank::draw {} {
         set gate_y1 [expr {$switch_cy - $gate_high - 0.1}]
         set gate_y2 [expr {$switch_cy - $gate_low + 0.1}]
         rect m2 [expr {$gate_x - 0.3}] $gate_y1 [expr {$gate_x + 0.3}] $gate_y2
-        stack [expr {$gate_x - 0.2}] [expr {$gate_y1 + 0.05}] [expr {$gate_x + 0.2}] [expr {$gate_y2 - 0.05}] via2
+        vias [expr {$gate_x - 0.2}] [expr {$gate_y1 + 0.05}] [expr {$gate_x + 0.2}] [expr {$gate_y2 - 0.05}] via2
 
         # Feed the gate through its resistor from the CTRIM pin below
         set row [expr {$group % 2}]
@@ -376,18 +315,18 @@ proc cap_bank::draw {} {
         rect m2 $x1 $bus_low($bit) [lindex $xs end] $bus_high($bit)
     }
     rect m3 0 $bus_low(in) 1.0 $bus_high(in)
-    stack 0.1 [expr {$bus_low(in) + 0.1}] 0.9 [expr {$bus_high(in) - 0.1}] via2
+    vias 0.1 [expr {$bus_low(in) + 0.1}] 0.9 [expr {$bus_high(in) - 0.1}] via2
 
     # Tie the guard rings to the dummies' VSS line
     # The switch ring's Metal1 runs 0.19 um from the gate contacts, so its line stays 0.16 um wide.
     foreach name {0 1 device} y [list $gate_row_y(0) $gate_row_y(1) $ring_y] half {0.15 0.15 0.08} {
         rect m1 $vss_x1 [expr {$y - $half}] $row_right($name) [expr {$y + $half}]
     }
-    stack $vss_x1 0 $vss_x2 0.5 via1 via2
+    vias $vss_x1 0 $vss_x2 0.5 via1 via2
 
     # Label the ports at the edges
     port_label LNA_IN 1 metal3 0 $bus_low(in) 1.0 $bus_high(in) 0 [expr {($bus_low(in) + $bus_high(in)) / 2.0}]
-    port_label G 2 metal3 [expr {$width - 1.0}] [expr {$g_y - 0.7}] $width [expr {$g_y + 0.7}] $width $g_y
+    port_label G 2 metal3 [expr {$width - 1.0}] [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}] $width $g_y
     set index 3
     foreach bit {3 2 1 0} {
         set x $gate_pin($bit)
@@ -408,7 +347,7 @@ proc cap_bank::draw {} {
     getcell cap_bank_marks
 
     # Save the cell and the kit cells it uses
-    set ::size(cap_bank) [grid $width $height]
+    set ::size(cap_bank) [snap $width $height]
     set cells [concat cap_bank [cellname list children cap_bank]]
     foreach cell $cells {cellname filepath $cell $::layout_dir}
     writeall force {*}$cells

@@ -2,6 +2,7 @@
 
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 set ::core_dir [file dirname [file normalize [info script]]]
+source [file join $::core_dir draw.tcl]
 set ::core_blocks {cap_bank lna_stage1 lna_stage2 supply_decap bias_dac}
 
 # Footprints held for a block whose script is missing, so that the others keep their places
@@ -20,28 +21,6 @@ foreach ::core_block $::core_blocks {
         puts "lna_core: $::core_script is missing, so $::core_block is left out and lna_core cannot pass LVS"
         set ::size($::core_block) $::core_placeholder($::core_block)
     }
-}
-
-# Set the box on the 5 nm grid
-proc box_um {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]}
-    box values {*}$values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-# TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's contact gives.
-proc stack {x1 y1 x2 y2 args} {
-    if {"via5" in $args} {
-        rect m6 [expr {$x1 - 0.42}] [expr {$y1 - 0.42}] [expr {$x2 + 0.42}] [expr {$y2 + 0.42}]
-    }
-    box_um $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
 }
 
 # List the vias between two metals, given as metal1 to metal7
@@ -161,8 +140,8 @@ place_block supply_decap $decap_x 0
 # Join the bank to M1 through G, on metal3 into the stage's metal2 spine
 if {[present cap_bank]} {
     lassign [pin cap_bank G] x1 g_y
-    rect m3 $x1 [expr {$g_y - 0.7}] [expr {$stage1_x + 0.9}] [expr {$g_y + 0.7}]
-    stack [expr {$stage1_x + 0.1}] [expr {$g_y - 0.5}] [expr {$stage1_x + 0.9}] [expr {$g_y + 0.5}] via2
+    rect m3 $x1 [expr {$g_y - 1.5}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.5}]
+    stack [expr {$stage1_x + 0.1}] [expr {$g_y - 1.4}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.4}] via2
 }
 
 # Run LNA_IN to the left edge
@@ -238,9 +217,11 @@ if {[present cap_bank]} {
 if {[present bias_dac]} {
     lassign [pin bias_dac VSS] x y layer
     set jog_y [expr {$bias_y - 2.0}]
+    # A column of via3 cuts and a 1.8 um metal4 keep the block's ground within a millivolt of the trunk, since
+    # one cut of about 20 ohm lifted it and its replicas by several millivolts against the stages
     rect m3 [expr {$x - 0.25}] $jog_y [expr {$x + 0.25}] [expr {$y + 0.5}]
-    stack [expr {$x - 0.25}] $jog_y [expr {$x + 0.25}] [expr {$jog_y + 0.6}] via3
-    rect m4 [expr {$trunk_x1 + 0.5}] $jog_y [expr {$x + 0.25}] [expr {$jog_y + 0.6}]
+    stack [expr {$x - 0.25}] $jog_y [expr {$x + 0.25}] [expr {$jog_y + 1.8}] via3
+    rect m4 [expr {$trunk_x1 + 0.5}] $jog_y [expr {$x + 0.25}] [expr {$jog_y + 1.8}]
     stack [expr {$trunk_x1 + 0.5}] [expr {$jog_y - 1.2}] [expr {$trunk_x2 - 0.5}] [expr {$jog_y + 1.8}] via4 via5 via6
 }
 

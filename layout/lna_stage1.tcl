@@ -22,50 +22,7 @@ set gap 0.6
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 puts "lna_stage1: drawing into $::layout_dir"
 
-# Set the box on the 5 nm grid
-proc box_um {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]}
-    box values {*}$values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-# TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's contact gives.
-proc stack {x1 y1 x2 y2 args} {
-    if {"via5" in $args} {
-        rect m6 [expr {$x1 - 0.42}] [expr {$y1 - 0.42}] [expr {$x2 + 0.42}] [expr {$y2 + 0.42}]
-    }
-    box_um $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
-}
-
-# Place a kit device with its lower left corner at x y and return its box
-proc place {instance x y generator args} {
-    box_um $x $y $x $y
-    magic::gencell $generator $instance {*}$args
-    select cell $instance
-    return [box values]
-}
-
-proc port_label {cell name layer x1 y1 x2 y2 x y} {
-    box_um $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    set ::pin($cell.$name) [list [format %.3f $x] [format %.3f $y] $layer]
-}
-
-# Put via2 on every other source or drain stripe of a transistor
-proc strap_stripes {center_x fingers parity y1 y2 pitch} {
-    for {set k $parity} {$k <= $fingers} {incr k 2} {
-        set x [expr {$center_x + ($k - $fingers / 2.0) * $pitch}]
-        rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    }
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 units microns
 cellname create lna_stage1
@@ -75,7 +32,7 @@ box values 0 0 0 0
 # Place M1 and Rb1 above it
 # Each drain and source takes its via1 and Metal2 only on the half under its strap, which keeps the stripes
 # of D1 and SRC from facing each other on Metal2.
-set spine_width 1.0
+set spine_width 2.0               ;# G spine, wide enough for an array of via2 cuts from the bank
 set row_y [expr {$rail_height + 1.0}]
 set m1_box [place M1 [expr {$spine_width + 1.0}] $row_y sg13g2::sg13_lv_nmos \
     w $finger_width l $gate_length nf $input_fingers guard 1 conn_gates 1 viadrn -50 viasrc +50]
@@ -216,26 +173,12 @@ foreach x [list 1.5 [expr {$m2_cx - 2.0}]] {
 }
 
 # Label the ports at the edges
-port_label lna_stage1 G metal2 0 [expr {$m1_cy - 0.5}] $spine_width [expr {$m1_cy + 0.5}] 0 $m1_cy
-port_label lna_stage1 SRC metal4 [expr {$m1_cx - $src_half}] 0 [expr {$m1_cx + $src_half}] 1.0 $m1_cx 0
-port_label lna_stage1 TANK metal6 [expr {$width - 1.0}] $tank_top_y1 $width $tank_top_y2 $width [expr {($tank_top_y1 + $tank_top_y2) / 2.0}]
-port_label lna_stage1 VB1 metal2 [expr {$vb1_x - 0.3}] 0 [expr {$vb1_x + 0.3}] 1.0 $vb1_x 0
-port_label lna_stage1 VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
-port_label lna_stage1 VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
-set ::size(lna_stage1) [list [format %.3f $width] [format %.3f $height]]
+block_label lna_stage1 G metal2 0 [expr {$m1_cy - 0.5}] $spine_width [expr {$m1_cy + 0.5}] 0 $m1_cy
+block_label lna_stage1 SRC metal4 [expr {$m1_cx - $src_half}] 0 [expr {$m1_cx + $src_half}] 1.0 $m1_cx 0
+block_label lna_stage1 TANK metal6 [expr {$width - 1.0}] $tank_top_y1 $width $tank_top_y2 $width [expr {($tank_top_y1 + $tank_top_y2) / 2.0}]
+block_label lna_stage1 VB1 metal2 [expr {$vb1_x - 0.3}] 0 [expr {$vb1_x + 0.3}] 1.0 $vb1_x 0
+block_label lna_stage1 VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
+block_label lna_stage1 VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
 
 # Save the cell and its devices
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "lna_stage1: %.2f x %.2f um, drawn box %.2f %.2f %.2f %.2f" $width $height $x1 $y1 $x2 $y2]
-file mkdir $::layout_dir
-# Write each kit cell once, since Magic reports a second write of a shared cell as an error
-set cells {}
-foreach cell [concat lna_stage1 [cellname list children lna_stage1]] {
-    if {[info exists ::saved_cells] && $cell in $::saved_cells} continue
-    cellname filepath $cell $::layout_dir
-    lappend cells $cell
-    lappend ::saved_cells $cell
-}
-writeall force {*}$cells
-puts "lna_stage1: saved $::layout_dir/lna_stage1.mag"
+save_block lna_stage1 $width $height

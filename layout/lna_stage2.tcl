@@ -23,50 +23,7 @@ set pad 2.0                   ;# side of a TopVia1 landing
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 puts "lna_stage2: drawing into $::layout_dir"
 
-# Set the box on the 5 nm grid
-proc box_um {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]}
-    box values {*}$values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-# TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's contact gives.
-proc stack {x1 y1 x2 y2 args} {
-    if {"via5" in $args} {
-        rect m6 [expr {$x1 - 0.42}] [expr {$y1 - 0.42}] [expr {$x2 + 0.42}] [expr {$y2 + 0.42}]
-    }
-    box_um $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
-}
-
-# Place a kit device with its lower left corner at x y and return its box
-proc place {instance x y generator args} {
-    box_um $x $y $x $y
-    magic::gencell $generator $instance {*}$args
-    select cell $instance
-    return [box values]
-}
-
-proc port_label {cell name layer x1 y1 x2 y2 x y} {
-    box_um $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    set ::pin($cell.$name) [list [format %.3f $x] [format %.3f $y] $layer]
-}
-
-# Put via2 on every other source or drain stripe of a transistor
-proc strap_stripes {center_x fingers parity y1 y2 pitch} {
-    for {set k $parity} {$k <= $fingers} {incr k 2} {
-        set x [expr {$center_x + ($k - $fingers / 2.0) * $pitch}]
-        rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    }
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 units microns
 cellname create lna_stage2
@@ -206,25 +163,11 @@ foreach x [list 3.0 [expr {$rd_cx - 2.0}]] {
 }
 
 # Label the ports at the edges
-port_label lna_stage2 TANK metal6 0 $tank_y1 1.0 $tank_y2 0 [expr {($tank_y1 + $tank_y2) / 2.0}]
-port_label lna_stage2 VB3 metal2 [expr {$vb3_x - 0.3}] 0 [expr {$vb3_x + 0.3}] 1.0 $vb3_x 0
-port_label lna_stage2 RFOUT metal6 [expr {$width - 1.0}] [expr {$out_y - 1.5}] $width [expr {$out_y + 1.5}] $width $out_y
-port_label lna_stage2 VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
-port_label lna_stage2 VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
-set ::size(lna_stage2) [list [format %.3f $width] [format %.3f $height]]
+block_label lna_stage2 TANK metal6 0 $tank_y1 1.0 $tank_y2 0 [expr {($tank_y1 + $tank_y2) / 2.0}]
+block_label lna_stage2 VB3 metal2 [expr {$vb3_x - 0.3}] 0 [expr {$vb3_x + 0.3}] 1.0 $vb3_x 0
+block_label lna_stage2 RFOUT metal6 [expr {$width - 1.0}] [expr {$out_y - 1.5}] $width [expr {$out_y + 1.5}] $width $out_y
+block_label lna_stage2 VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
+block_label lna_stage2 VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
 
 # Save the cell and its devices
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "lna_stage2: %.2f x %.2f um, drawn box %.2f %.2f %.2f %.2f" $width $height $x1 $y1 $x2 $y2]
-file mkdir $::layout_dir
-# Write each kit cell once, since Magic reports a second write of a shared cell as an error
-set cells {}
-foreach cell [concat lna_stage2 [cellname list children lna_stage2]] {
-    if {[info exists ::saved_cells] && $cell in $::saved_cells} continue
-    cellname filepath $cell $::layout_dir
-    lappend cells $cell
-    lappend ::saved_cells $cell
-}
-writeall force {*}$cells
-puts "lna_stage2: saved $::layout_dir/lna_stage2.mag"
+save_block lna_stage2 $width $height

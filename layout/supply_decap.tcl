@@ -14,42 +14,7 @@ set bridge 10.0               ;# width of the TopMetal1 joins between top plates
 if {![info exists ::layout_dir]} {set ::layout_dir build/layout}
 puts "supply_decap: drawing into $::layout_dir"
 
-# Set the box on the 5 nm grid
-proc box_um {x1 y1 x2 y2} {
-    set values {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend values [format %.3fum [expr {round($value * 200) / 200.0}]]}
-    box values {*}$values
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint one box of each via, which stacks them with their metals
-# TopMetal1 must enclose TopVia1 by 0.42 um (TV1.d), more than Magic's contact gives.
-proc stack {x1 y1 x2 y2 args} {
-    if {"via5" in $args} {
-        rect m6 [expr {$x1 - 0.42}] [expr {$y1 - 0.42}] [expr {$x2 + 0.42}] [expr {$y2 + 0.42}]
-    }
-    box_um $x1 $y1 $x2 $y2
-    foreach via $args {paint $via}
-}
-
-# Place a kit device with its lower left corner at x y and return its box
-proc place {instance x y generator args} {
-    box_um $x $y $x $y
-    magic::gencell $generator $instance {*}$args
-    select cell $instance
-    return [box values]
-}
-
-proc port_label {cell name layer x1 y1 x2 y2 x y} {
-    box_um $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    set ::pin($cell.$name) [list [format %.3f $x] [format %.3f $y] $layer]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 units microns
 cellname create supply_decap
@@ -120,22 +85,8 @@ foreach x [list 22.0 [expr {$width / 2.0}]] {
 }
 
 # Label the ports at the edges
-port_label supply_decap VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
-port_label supply_decap VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
-set ::size(supply_decap) [list [format %.3f $width] [format %.3f $height]]
+block_label supply_decap VDD metal7 0 [expr {$height - $rail_height}] $width $height [expr {$width / 2.0}] $height
+block_label supply_decap VSS metal7 0 0 $width $rail_height [expr {$width / 2.0}] 0
 
 # Save the cell and its devices
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "supply_decap: %.2f x %.2f um, drawn box %.2f %.2f %.2f %.2f" $width $height $x1 $y1 $x2 $y2]
-file mkdir $::layout_dir
-# Write each kit cell once, since Magic reports a second write of a shared cell as an error
-set cells {}
-foreach cell [concat supply_decap [cellname list children supply_decap]] {
-    if {[info exists ::saved_cells] && $cell in $::saved_cells} continue
-    cellname filepath $cell $::layout_dir
-    lappend cells $cell
-    lappend ::saved_cells $cell
-}
-writeall force {*}$cells
-puts "supply_decap: saved $::layout_dir/supply_decap.mag"
+save_block supply_decap $width $height
