@@ -139,7 +139,8 @@ R19 to R23.
      - The bias_dac figures of the design notes came from block decks that were not kept.
      - moderate
      - The block decks are kept under benches/ with a make target, and the notes name them.
-     - The bias_dac block decks and the notes that name them.
+     - The bias_dac block decks (benches/bias_dac_ratio.sp, bias_dac_step.sp, bias_dac_startup.sp and
+       bias_dac_ramp.sp) run at every locked corner by make bias-decks with sweeps/bias_dac.toml, outside CI.
    * - R19
      - Taking the match's S-parameters at ITRIM 8 trims the resonance wrong when the bias step then moves ITRIM.
      - serious

@@ -18,8 +18,10 @@ the netlist can move it to another sample.
 Fix
 ---
 
-bias_dac is not changed for it. The block decks of bias_dac set pins_start to 1 before every operating point, so
-that a fallback still sees EN high and the trim pins at their codes. The trim, sparam and noise benches still take
-their operating points with pins_start at 0, so a fallback there gives the AC results of a disabled chip. The rows
-idd_op_trim, idd_op_sparam and idd_op_noise catch it at the nominal corners, but not in mismatch samples. The bias
-search of the trim bench runs on transients and is not affected.
+bias_dac is not changed for it. The pin drivers of benches/pins.inc now start every pin at its level (pins_start
+is 1 by default), so that an operating point that falls back to a transient from time zero still sees EN high and
+the trim pins at their codes, and settles on the live chip. Only the transients that need the EN edge, in the
+function, power and trim benches and the bias_dac start-up and step decks, set pins_start to 0 and reset first, and
+the trim bench sets it back to 1 before each of its operating points. The rows idd_op_sparam, idd_op_package,
+idd_op_noise and idd_op_trim still hold the supply current of every operating point above 6.65 mA at every corner,
+in case a fallback settles on the second state of the cascode loop.

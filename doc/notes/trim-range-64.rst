@@ -5,10 +5,11 @@ The bias trim sets ITRIM so that the supply current is 13.3 mA. The codes that i
 of the four-bit range, so that a part at the edge of the mismatch spread still trims to its target. ss_1v08_m40c
 needs the most current from the DAC and ff_1v32_m40c the least, so these two corners set the ends of the range.
 
-You run the check with `signoff sim sweeps/trim64.toml trim`, which runs the trim bench on the schematics for 64
-mismatch samples at each of the two corners. Its rows bias_trimmed_64 and itrim_code_64 hold the bias error after
-trim within ±5% and the code within 2 to 13, which leaves two codes to spare at each end. The run on 24 December 2026
-took 8.5 minutes on two cores and gave the figures below.
+You run the check with `make trim64`, which runs the trim bench of sweeps/trim64.toml on the extracted core for
+64 mismatch samples at each of the two corners, outside CI. Its rows bias_trimmed_64 and itrim_code_64 hold the
+bias error after trim within ±5% and the code within 2 to 13, which leaves two codes to spare at each end. The run
+of 24 December 2026 at 02:00 UTC, on the core drawn by the layout scripts of that day, took 15.4 minutes on 8 cores
+(a median of 54 s for each sample) and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -18,21 +19,25 @@ took 8.5 minutes on two cores and gave the figures below.
      - Samples on each code
      - Bias error after trim
    * - ss_1v08_m40c
-     - 8 to 11
-     - 2, 23, 27 and 12
-     - -1.84% to +2.10%
+     - 9 to 11
+     - 16, 35 and 13
+     - -2.80% to +1.21%
    * - ff_1v32_m40c
-     - 5 to 8
-     - 1, 24, 28 and 11
-     - -2.03% to +2.38%
+     - 6 to 8
+     - 19, 35 and 10
+     - -2.87% to +1.69%
 
-Every sample ends between codes 5 and 11, which leaves five codes below and four above. No sample saturates the
-search. The worst bias error after trim is +2.38%, in sample 43 at ff_1v32_m40c, against the ±5% of the
-specification, and it is about half of the 4.2% to 4.8% step.
+Every sample ends between codes 6 and 11, which leaves six codes below and four above. No sample saturates the
+search. The worst bias error after trim is -2.87%, in sample 9 at ff_1v32_m40c, against the ±5% of the
+specification, and it is within the 4.0% to 4.7% step of one code.
+
+The same runs trim the input resonance to within -0.20% to -0.06% of 1.8 GHz at the nominal corners, and give S11
+after trim of -44.6 dB or better, with CTRIM at 5 or 6 in the mismatch samples.
 
 The bias search runs on transients, so an operating point that falls back to a disabled chip, as the note
 "Operating point falls back to a disabled chip" describes, does not move its code or its error.
 
-The same runs put the resonance after trim 13% to 15% above 1.8 GHz, with CTRIM at 15 in every sample. The
-schematics no longer carry the estimated wire loads, which the drawn core replaced, so this configuration judges
-only the bias. The row resonance_trimmed of the sign-off configuration judges the resonance on the drawn core.
+An earlier run of the same configuration on the schematics alone, on 24 December 2026, before the core was drawn,
+gave codes 8 to 11 at ss_1v08_m40c and 5 to 8 at ff_1v32_m40c, with a worst error of +2.38%. The schematics put the
+resonance 13% to 15% high, since they hold none of the drawn core's wiring, so the configuration now runs on the
+extracted core.

@@ -1,0 +1,116 @@
+Drawn core
+==========
+
+lna_core is drawn by Magic from one Tcl script a block under layout/. layout/lna_core.tcl sources the five block
+scripts, places the blocks and wires them, and writes build/layout/lna_core.gds. Every script sources
+layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
+a device from the kit's generator, port labels, saving a block); it draws no device itself. `make layout` runs it, and
+`make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
+The run of `make layout` on 24 December 2026 gave a core of 433.8 um by 263.2 um.
+
+.. image:: layout.png
+
+Blocks
+------
+
+lna_stage1
+  M1 is one device of 64 fingers of 5 um at 0.13 um from the kit's generator, with its gate contacted in a row
+  above and a row below, both rows joined to the G spine. M2, of 32 fingers, sits beside it and the M1 drains join
+  the M2 sources on metal3. The M1 sources gather on metal3 and go down on metal4 to the SRC tab, where Ls connects.
+  Rq and Ct sit beside M2 and TANK leaves at the right edge on TopMetal1.
+
+lna_stage2
+  M3 has 30 fingers of 5 um. Cc2 takes TANK on its bottom plate, Cdc and Rd sit above M3, and RFOUT leaves at the
+  right edge of the core on TopMetal1.
+
+cap_bank
+  The bank is a common-centroid array of equal 110 fF MIM units, three active rows of nine, with a ring of dummy
+  units around it whose plates are shorted to VSS. Each unit faces a unit of its own bit through the centre, and
+  the single LSB unit sits in the centre. Every bit line runs in the same channels beside the columns, so each bit
+  sees the same kind of routing. The switches and their 100 kohm gate and 50 kohm return resistors sit in rows
+  below the array.
+
+bias_dac
+  The DAC units, the PMOS mirror and the replicas MR1, MR2 and MR3 are rows of equal unit devices, interdigitated
+  so that each device's units are spread symmetrically about the row's centre, with a dummy at each end of every
+  row and dummies filling the unused places. The replicas are whole 5 um fingers at 0.13 um, as M1 and M3 are
+  drawn, and stand first in their row, next to the spines, each with a column of via2 cuts to VSS. R1 and R3 have
+  a second spine each that carries no current and takes the filter resistors to the replicas' row, so VB1 and VB3
+  sense the replicas' gates and not the drop of the mirror's current; the note on wire resistance in the drawn core
+  gives the reason.
+
+supply_decap
+  Four 5 pF MIM units with Rdec in series, near stage 2 between the VDD and VSS straps.
+
+Placement and wiring
+--------------------
+
+The bank is at the left edge, so LNA_IN enters on the left and G runs straight into stage 1. The stages sit side
+by side, aligned on TANK, so TANK stays short, and RFOUT leaves on the right edge, away from RFIN and LNA_IN. The
+bias DAC and the decoupling sit under the stages, with a channel between them for VB1, VB3, VDD and the stages'
+VSS. VDD and VSS are straps on TopMetal2 along the edges of the core. The trim pins, IREF and EN leave at the bottom
+edge.
+
+Checks left to signoff
+----------------------
+
+Latch-up (LU.b: every N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing rules are
+in the kit's KLayout DRC deck, which signoff's drc runs on the drawn core. The project writes no rule-checking
+script of its own for them, because a second copy of the kit's rules would be a second place for them to be wrong.
+The scripts give every transistor the generator's guard ring and every row of unit devices a tie strip, and keep
+wide ties off the gate rows. The run of `signoff run signoff/lna_core.toml` on 24 December 2026 gave zero DRC
+errors and an LVS match, and signoff notes that it did not run the density and antenna rules on this cell.
+
+Extraction
+----------
+
+signoff extracts the core with Magic and simulates that netlist in every bench of signoff/kowtrim_lna.toml. The
+configuration keeps signoff's default extraction, which is wiring capacitance to substrate and between nets, with
+no wire resistance. Wire resistance makes an S-parameter run about ten times slower (a median of 122 s against 12 s
+a corner, in the rc-check run below and the sign-off run of the README), and the whole run would no longer fit the
+time that CI has.
+
+`make rc-check` runs the sparam and noise benches on the core extracted with wire resistance as well
+(sweeps/rc.toml), outside CI. Its run of 24 December 2026 at 01:56 UTC gave the figures below. The row of the noise
+figure at typical is a stretch row of tt_1v20_27c alone; rc-check runs it at every corner, so its entry at the other
+corners is no miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current at the operating point
+     - S21 at 1.8 GHz
+     - S11 at 1.8 GHz
+     - Noise figure at 1.8 GHz
+   * - tt_1v20_27c
+     - 13.55 mA
+     - 15.59 dB
+     - -19.9 dB
+     - 2.89 dB
+   * - ss_1v08_85c
+     - 12.83 mA
+     - 13.38 dB
+     - -19.1 dB
+     - 3.75 dB
+   * - ss_1v08_m40c
+     - 12.65 mA
+     - 15.68 dB
+     - -21.5 dB
+     - 2.17 dB
+   * - ff_1v32_m40c
+     - 14.36 mA
+     - 16.86 dB
+     - -20.5 dB
+     - 2.08 dB
+   * - ss_1v08_m40c_bcs
+     - 12.79 mA
+     - 12.80 dB
+     - -22.3 dB
+     - 2.38 dB
+
+Against the capacitance-only run in the README, wire resistance moves S21 by -0.51 dB to +0.36 dB, raises the noise
+figure by 0.55 dB to 0.71 dB at each corner, and moves S11 at the reset codes from -29 dB to -34 dB to -19 dB to
+-22 dB, while K stays above 100 and abs(Delta) below 0.97. The first drawing also set the bias 19% high with wire resistance; the
+note on wire resistance in the drawn core gives both causes, the repair of the bias lines, and the series resistance
+at the input that is still open.

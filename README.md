@@ -19,44 +19,86 @@ Lg, Ls and Lload are lumped models outside the core (Q of 10, 15 and 8 at 1.8 GH
 LSGND, whose 0.5 nH bond wire completes the 1.1 nH of degeneration, so that stage 2's current does not flow in the
 input loop. Every bench draws that wire.
 
-## Results at typical
+## Results
 
-These figures come from the full `signoff run signoff/kowtrim_lna.toml` made by `.ci/run` on 23 December 2026,
-at tt_1v20_27c with both trims at their reset code 1000, on the schematic with estimated wire loads. The core is not
-drawn yet, so no figure is from an extracted layout.
+These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 at 01:46 UTC, made on
+the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its wiring capacitance and
+simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. Typical is tt_1v20_27c with both trims
+at their reset code 1000; the worst column is over the five locked corners, ss_1v08_m40c_bcs among them.
 
-| Figure | Typical | Worst over the four corners | Limit |
+| Figure | Typical | Worst over the five corners | Limit |
 |---|---|---|---|
-| S21 at 1.8 GHz | 15.11 dB | 12.87 dB (ss_1v08_85c) | at least 10 dB |
-| Transient gain, -30 dBm tone at 1.8 GHz | 15.07 dB | 12.83 dB (ss_1v08_85c) | at least 10 dB |
-| Noise figure at 1.8 GHz | 2.27 dB | 3.14 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
-| S11 at 1.8 GHz, reset codes | -39.2 dB | -23.2 dB (ss_1v08_m40c) | at most -8 dB |
-| S11 at 1.8 GHz, after trim | -39.2 dB | -29.6 dB (ff_1v32_m40c) | at most -8 dB |
-| Input resonance after trim | +0.02% | +0.25% (ss_1v08_m40c) | within ±1% of 1.8 GHz |
-| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 514 | 514 (tt_1v20_27c) | above 1 |
-| Greatest abs(Delta), 0.1 to 10 GHz | 0.951 | 0.958 (ss_1v08_85c) | below 1 |
-| Supply current after trim, 16 mismatch samples | -0.49% to +1.00% | -1.55% (ss_1v08_m40c) | within ±5% of 13.3 mA |
-| Power, enabled | 15.9 mW | | at most 23 mW |
-| Start-up from EN | 496 ns | 627 ns (ss_1v08_m40c) | at most 1 us |
+| S21 at 1.8 GHz | 16.07 dB | 12.44 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Transient gain, -30 dBm tone at 1.8 GHz | 16.04 dB | 12.41 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Noise figure at 1.8 GHz | 2.21 dB | 3.04 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
+| S11 at 1.8 GHz, reset codes | -33.8 dB | -29.1 dB (ss_1v08_m40c) | at most -8 dB |
+| S11 at 1.8 GHz, after trim | -35.3 dB | -29.2 dB (ss_1v08_85c) | at most -8 dB |
+| Input resonance after trim | +0.42% | +0.42% (tt_1v20_27c) | within ±1% of 1.8 GHz |
+| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 245 | 245 (tt_1v20_27c) | above 1 |
+| Greatest abs(Delta), 0.1 to 10 GHz | 0.951 | 0.967 (ss_1v08_m40c_bcs) | below 1 |
+| Least K through the bond wires | 1.94 | 1.49 (ff_1v32_m40c) | above 1 (project row) |
+| Greatest abs(Delta) through the bond wires | 0.951 | 0.968 (ss_1v08_m40c_bcs) | below 1 (project row) |
+| S21 through the bond wires | 16.16 dB | 12.84 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
+| Supply current of every AC operating point | 13.29 mA | 12.37 mA (ss_1v08_m40c) | above 6.65 mA (project rows) |
+| Supply current after trim, 16 mismatch samples | -1.62% to +1.53% | -2.87% (ff_1v32_m40c sample 9) | within ±5% of 13.3 mA |
+| Power, enabled | 15.95 mW | | at most 23 mW |
+| Start-up from EN | 547 ns | 707 ns (ss_1v08_m40c) | at most 1 us |
 | IIP3 (model) | not measured | | at least -10 dBm |
 
-S22 at typical is -12.2 dB and the input resonance at the reset codes is at 1800 MHz. IIP3 and the agreement of the
+S22 at typical is -11.2 dB and the input resonance at the reset codes is at 1792 MHz. IIP3 and the agreement of the
 model with the transistors are not measured, because the behavioural model is not built yet.
+
+The schematics alone, without the drawn core's wiring, put the input resonance near 2.1 GHz, so the trim codes and
+the match are judged on the extracted core only. The extraction that signoff makes by default, and that these rows
+judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the sparam and noise benches on the
+core extracted with wire resistance as well; its run of 24 December 2026 at 01:56 UTC gave S21 of 15.59 dB and a
+noise figure of 2.89 dB at typical, and a worst S21 of 12.80 dB (ss_1v08_m40c_bcs) and noise figure of 3.75 dB
+(ss_1v08_85c), inside every limit. About 10 ohm of wiring in series with the input costs 0.55 dB to 0.71 dB of
+noise figure over the corners; the note on wire resistance in the drawn core gives the cause and what is still open.
+
+The crossings of the ranges are in doc/crossings.rst, the 64-sample trim run in the note on the ITRIM range over
+64 mismatch samples, and the drawn core in doc/layout.rst.
 
 ## Commands
 
-You need the sign-off command `signoff` on your PATH, with ngspice, xschem, Python 3 and the IHP SG13G2 kit under
-`$PDK_ROOT`. The project does not contain signoff, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
-means that every failure is on the pending list.
+You need the sign-off command `signoff` on your PATH, with ngspice, xschem, Magic, Netgen, KLayout, Python 3 and the
+IHP SG13G2 kit under `$PDK_ROOT`. The project does not contain signoff, and only its last line SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages, netlists the schematics and runs every bench at tt_1v20_27c, then prints the table of rows |
-| `make test` | installs the Python packages, netlists the schematics, runs pytest and the whole `signoff run`, then prints signoff/pending |
+| `make sim` | installs the Python packages, netlists the schematics, draws the core and runs every bench at tt_1v20_27c on the extracted core, then prints the table of rows |
+| `make test` | installs the Python packages, netlists the schematics, draws the core, runs pytest and both sign-off configurations, then prints signoff/pending |
 
-`.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. In the run
-named above, `make test`, which holds the whole `signoff run`, took between 52 s and 72 s of wall time in four
-clean-clone runs of .ci/run on 23 December 2026, on a machine with 8 cores. All four gave the same figures.
+`.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. `make test`
+runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault) and then
+`signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
+core). In the sign-off run named above, one trim sample on the extracted core took a median of 52 s of ngspice time
+and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores; the whole `signoff run
+signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. CI_TIME
+
+These targets run outside CI, each into its own folder under build/:
+
+| Command | What it does | Written up in |
+|---|---|---|
+| `make layout` | draws build/layout/lna_core.gds from layout/ | doc/layout.rst |
+| `make doc/layout.png` | draws the plot of the core | doc/layout.rst |
+| `make crossings` | the shortest bench of each block at the five crossings of the ranges | doc/crossings.rst |
+| `make bias-decks` | the bias_dac block decks at the five locked corners, on the schematic | the bias_dac notes |
+| `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | the note on the ITRIM range |
+| `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners | doc/layout.rst |
+
+## Drawn core
+
+lna_core is drawn by the Magic Tcl scripts under layout/, one a block, and `make layout` builds it. doc/layout.rst
+describes the matching (the bank's common-centroid array with dummies, the interdigitated bias units) and the
+placement, and holds the plot.
+
+The specification asks that every N+ area outside a well lies within 20 um of a substrate tie (LU.b) and that wide
+lines keep the kit's wide-line spacing. These rules are in the kit's KLayout DRC deck, which signoff's drc runs on
+the drawn core, so the project leaves both checks to signoff and writes no rule-checking script of its own: a second
+copy of the kit's rules would be a second place for them to be wrong. signoff does not run the density and antenna
+rules on this cell, and says so in its notes.
 
 ## Pins
 
@@ -69,7 +111,7 @@ clean-clone runs of .ci/run on 23 December 2026, on a machine with 8 cores. All 
 | IREF | input | bias reference, 50 uA into the pin |
 | EN | input | enable, active high, CMOS levels on VDD |
 | CTRIM[3:0] | input | input capacitor code, reset 1000, a higher code lowers the resonance |
-| ITRIM[3:0] | input | bias current code, reset 1000, I = Iunit (24 + code) |
+| ITRIM[3:0] | input | bias current code, reset 1000, the bias current is IREF (12 + code) / 20, IREF at the reset code |
 
 With EN low the bias lines are pulled to VSS. The trim pins are static and may change while enabled. Every bench
 drives EN and the trim pins from 1 kohm with 100 ps edges.
@@ -81,19 +123,22 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics: lna_stage1, cap_bank, bias_dac, lna_stage2 |
+| cells/ | leaf cells as xschem schematics: lna_stage1, cap_bank, bias_dac, lna_stage2, supply_decap |
 | cells/bias_dac_sch.py | generator of bias_dac.sch from its device table, which writes the schematic that is committed |
-| spice/ | lna_core (the four leaves and the estimated wire loads) and kowtrim_lna (the core with the lumped inductors) |
-| benches/ | ngspice decks for function, sparam, noise, power and trim, and the S-parameter post script |
+| spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
+| layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, and the plot script |
+| benches/ | ngspice decks for function, sparam, sparam_package, noise, power and trim, the bias_dac block decks, the pin drivers and the S-parameter post script |
+| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check |
 | kowtrim/ | Python measurement code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their Touchstone cases and the planted fault |
-| doc/ | the design review table and notes on each design failure |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, their Touchstone cases and the planted faults |
+| doc/ | the design review table, the drawn core, the crossings and notes on each design failure |
 
 ## Status
 
-This is a first cut on the schematic. The trim bench searches the codes in ngspice and stands in for the Python
-trim procedure. The behavioural model, the trim procedure, the drawn core, the datasheet and two of the planted
-faults are not built yet. signoff/pending lists each open item with its reason.
+The core is drawn, passes DRC and LVS, and every row of the specification that has a bench is met on the extracted
+core at the five locked corners. The trim bench searches the codes in ngspice and stands in for the Python trim
+procedure. The behavioural model, the trim procedure, the datasheet and the planted fault on Rq are not built yet.
+signoff/pending lists each open item with its reason.
 
 No package named in the plan was missing from the registries, so no substitute is used.
