@@ -54,10 +54,10 @@ judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the
 core extracted with wire resistance as well; its run of 24 December 2026 at 01:56 UTC gave S21 of 15.59 dB and a
 noise figure of 2.89 dB at typical, and a worst S21 of 12.80 dB (ss_1v08_m40c_bcs) and noise figure of 3.75 dB
 (ss_1v08_85c), inside every limit. About 10 ohm of wiring in series with the input costs 0.55 dB to 0.71 dB of
-noise figure over the corners; the note on wire resistance in the drawn core gives the cause and what is still open.
+noise figure over the corners; the note Wire resistance in the drawn core gives the cause and what is still open.
 
-The crossings of the ranges are in doc/crossings.rst, the 64-sample trim run in the note on the ITRIM range over
-64 mismatch samples, and the drawn core in doc/layout.rst.
+The crossings of the ranges are written up in the document Crossings of the ranges, the 64-sample trim run in the
+note ITRIM range over 64 mismatch samples, and the drawn core in the document Drawn core, all under doc/.
 
 ## Commands
 
@@ -75,23 +75,26 @@ runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 r
 `signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
 core). In the sign-off run named above, one trim sample on the extracted core took a median of 52 s of ngspice time
 and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores; the whole `signoff run
-signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. CI_TIME
+signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. A clean-clone run of
+.ci/run with an empty HOME on 24 December 2026 at 02:36 UTC, on the same machine, took 12.0 minutes in all, of which
+`make test` took 716 s; both configurations gave the verdicts above, SIGNOFF PASS for lna_core and SIGNOFF OPEN for
+kowtrim_lna with only the model's rows open.
 
 These targets run outside CI, each into its own folder under build/:
 
 | Command | What it does | Written up in |
 |---|---|---|
-| `make layout` | draws build/layout/lna_core.gds from layout/ | doc/layout.rst |
-| `make doc/layout.png` | draws the plot of the core | doc/layout.rst |
-| `make crossings` | the shortest bench of each block at the five crossings of the ranges | doc/crossings.rst |
+| `make layout` | draws build/layout/lna_core.gds from layout/ | Drawn core |
+| `make doc/layout.png` | draws the plot of the core | Drawn core |
+| `make crossings` | the shortest bench of each block at the five crossings of the ranges | Crossings of the ranges |
 | `make bias-decks` | the bias_dac block decks at the five locked corners, on the schematic | the bias_dac notes |
-| `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | the note on the ITRIM range |
-| `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners | doc/layout.rst |
+| `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | ITRIM range over 64 mismatch samples |
+| `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners | Drawn core, section Extraction |
 
 ## Drawn core
 
-lna_core is drawn by the Magic Tcl scripts under layout/, one a block, and `make layout` builds it. doc/layout.rst
-describes the matching (the bank's common-centroid array with dummies, the interdigitated bias units) and the
+lna_core is drawn by the Magic Tcl scripts under layout/, one a block, and `make layout` builds it. The document
+Drawn core describes the matching (the bank's common-centroid array with dummies, the interdigitated bias units) and the
 placement, and holds the plot.
 
 The specification asks that every N+ area outside a well lies within 20 um of a substrate tie (LU.b) and that wide
