@@ -76,7 +76,7 @@ runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 r
 core). In the sign-off run named above, one trim sample on the extracted core took a median of 52 s of ngspice time
 and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores; the whole `signoff run
 signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. A clean-clone run of
-.ci/run with an empty HOME on 24 December 2026 at 02:36 UTC, on the same machine, took 12.0 minutes in all, of which
+.ci/run with an empty HOME that ended on 24 December 2026 at 02:36 UTC, on the same machine, took 12.0 minutes in all, of which
 `make test` took 716 s; both configurations gave the verdicts above, SIGNOFF PASS for lna_core and SIGNOFF OPEN for
 kowtrim_lna with only the model's rows open.
 
