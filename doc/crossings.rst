@@ -8,7 +8,7 @@ wcs with slow ones. sweeps/crossing_corners.toml defines them, outside signoff/,
 
 `make crossings` runs the shortest bench of each block once at each crossing: function, sparam, sparam_package and
 noise on the drawn core (sweeps/crossings.toml, which takes the rows of the sign-off configuration), for the two
-stages, the bank and the decoupling; and the bias_dac block decks bias_dac_step and bias_dac_startup on the
+stages, the bank and the decoupling. It also runs the bias_dac block decks bias_dac_step and bias_dac_startup on the
 schematic (sweeps/bias_dac_crossings.toml). The trim bench, the longest, is not run at the crossings. The run of
 24 December 2026 at 01:58 UTC, on the core drawn by the layout scripts of that day, gave the figures below.
 

@@ -4,7 +4,7 @@ Drawn core
 lna_core is drawn by Magic from one Tcl script a block under layout/. layout/lna_core.tcl sources the five block
 scripts, places the blocks and wires them, and writes build/layout/lna_core.gds. Every script sources
 layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
-a device from the kit's generator, port labels, saving a block); it draws no device itself. `make layout` runs it, and
+a device from the kit's generator, port labels, saving a block). It draws no device itself. `make layout` runs it, and
 `make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
 The run of `make layout` on 24 December 2026 gave a core of 433.8 um by 263.2 um.
 
@@ -36,7 +36,7 @@ bias_dac
   row and dummies filling the unused places. The replicas are whole 5 um fingers at 0.13 um, as M1 and M3 are
   drawn, and stand first in their row, next to the spines, each with a column of via2 cuts to VSS. R1 and R3 have
   a second spine each that carries no current and takes the filter resistors to the replicas' row, so VB1 and VB3
-  sense the replicas' gates and not the drop of the mirror's current; the note on wire resistance in the drawn core
+  sense the replicas' gates and not the drop of the mirror's current. The note Wire resistance in the drawn core
   gives the reason.
 
 supply_decap
@@ -72,7 +72,7 @@ time that CI has.
 
 `make rc-check` runs the sparam and noise benches on the core extracted with wire resistance as well
 (sweeps/rc.toml), outside CI. Its run of 24 December 2026 at 01:56 UTC gave the figures below. The row of the noise
-figure at typical is a stretch row of tt_1v20_27c alone; rc-check runs it at every corner, so its entry at the other
+figure at typical is a stretch row of tt_1v20_27c alone. rc-check runs it at every corner, so its entry at the other
 corners is no miss.
 
 .. list-table::
@@ -110,7 +110,7 @@ corners is no miss.
      - 2.38 dB
 
 Against the capacitance-only run in the README, wire resistance moves S21 by -0.51 dB to +0.36 dB, raises the noise
-figure by 0.55 dB to 0.71 dB at each corner, and moves S11 at the reset codes from -29 dB to -34 dB to -19 dB to
--22 dB, while K stays above 100 and abs(Delta) below 0.97. The first drawing also set the bias 19% high with wire resistance; the
-note on wire resistance in the drawn core gives both causes, the repair of the bias lines, and the series resistance
-at the input that is still open.
+figure by 0.55 dB to 0.71 dB at each corner, and moves S11 at the reset codes from between -34 dB and -29 dB to
+between -22 dB and -19 dB. K stays above 100 and abs(Delta) below 0.97. The first drawing also set the bias 19% high
+with wire resistance. The note Wire resistance in the drawn core gives both causes, the repair of the bias lines,
+and the series resistance at the input that is still open.

@@ -1,6 +1,4 @@
-# Drawing helpers that every layout script sources
-# Boxes on the 5 nm grid, metals and vias, kit devices from the kit's own generators, port labels, and a writer of
-# the marker layers that Magic leaves out of its GDS. No device is drawn here.
+# Shared drawing helpers
 
 # Round to the 5 nm grid
 proc snap {args} {

@@ -70,6 +70,6 @@ Still open
 About 10 ohm of wiring stays in series with the input, 5 ohm of it on LNA_IN, which runs on metal3 to the bank and
 along the bank's input bus. It costs about 0.65 dB of noise figure at tt_1v20_27c against the capacitance-only
 netlist, and 0.55 dB to 0.71 dB over the five corners. Every row of the sparam and noise benches still holds on the
-netlist with wire resistance at the five locked corners (`make rc-check`, in the document on the drawn core); the
+netlist with wire resistance at the five locked corners (`make rc-check`, in the document Drawn core). The
 function, power and trim benches were not run on it. The cure is to carry LNA_IN and G on TopMetal1 over the bank, whose sheet resistance is a fifth of metal3's,
 which means redrawing the bank's buses. It is not done in this issue.

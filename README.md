@@ -24,7 +24,7 @@ input loop. Every bench draws that wire.
 These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 at 01:46 UTC, made on
 the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its wiring capacitance and
 simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. Typical is tt_1v20_27c with both trims
-at their reset code 1000; the worst column is over the five locked corners, ss_1v08_m40c_bcs among them.
+at their reset code 1000. The worst column is over the five locked corners, ss_1v08_m40c_bcs among them.
 
 | Figure | Typical | Worst over the five corners | Limit |
 |---|---|---|---|
@@ -51,10 +51,10 @@ model with the transistors are not measured, because the behavioural model is no
 The schematics alone, without the drawn core's wiring, put the input resonance near 2.1 GHz, so the trim codes and
 the match are judged on the extracted core only. The extraction that signoff makes by default, and that these rows
 judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the sparam and noise benches on the
-core extracted with wire resistance as well; its run of 24 December 2026 at 01:56 UTC gave S21 of 15.59 dB and a
+core extracted with wire resistance as well. Its run of 24 December 2026 at 01:56 UTC gave S21 of 15.59 dB and a
 noise figure of 2.89 dB at typical, and a worst S21 of 12.80 dB (ss_1v08_m40c_bcs) and noise figure of 3.75 dB
 (ss_1v08_85c), inside every limit. About 10 ohm of wiring in series with the input costs 0.55 dB to 0.71 dB of
-noise figure over the corners; the note Wire resistance in the drawn core gives the cause and what is still open.
+noise figure over the corners. The note Wire resistance in the drawn core gives the cause and what is still open.
 
 The crossings of the ranges are written up in the document Crossings of the ranges, the 64-sample trim run in the
 note ITRIM range over 64 mismatch samples, and the drawn core in the document Drawn core, all under doc/.
@@ -74,10 +74,10 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault) and then
 `signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
 core). In the sign-off run named above, one trim sample on the extracted core took a median of 52 s of ngspice time
-and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores; the whole `signoff run
+and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores. The whole `signoff run
 signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. A clean-clone run of
 .ci/run with an empty HOME that ended on 24 December 2026 at 02:36 UTC, on the same machine, took 12.0 minutes in all, of which
-`make test` took 716 s; both configurations gave the verdicts above, SIGNOFF PASS for lna_core and SIGNOFF OPEN for
+`make test` took 716 s. Both configurations gave the verdicts above, SIGNOFF PASS for lna_core and SIGNOFF OPEN for
 kowtrim_lna with only the model's rows open.
 
 These targets run outside CI, each into its own folder under build/:
@@ -99,8 +99,8 @@ placement, and holds the plot.
 
 The specification asks that every N+ area outside a well lies within 20 um of a substrate tie (LU.b) and that wide
 lines keep the kit's wide-line spacing. These rules are in the kit's KLayout DRC deck, which signoff's drc runs on
-the drawn core, so the project leaves both checks to signoff and writes no rule-checking script of its own: a second
-copy of the kit's rules would be a second place for them to be wrong. signoff does not run the density and antenna
+the drawn core, so the project leaves both checks to signoff and writes no rule-checking script of its own, because a
+second copy of the kit's rules would be a second place for them to be wrong. signoff does not run the density and antenna
 rules on this cell, and says so in its notes.
 
 ## Pins
