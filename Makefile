@@ -38,6 +38,7 @@ build/schematic/lna_core.spice: $(NETLISTS) spice/lna_core.spice
 # Draw the core from its scripts
 layout: build/schematic/lna_core.spice
 	@mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
 	@test -s build/layout/lna_core.gds || { echo "magic wrote no build/layout/lna_core.gds"; exit 1; }
 

@@ -81,6 +81,7 @@ if $icode_guess < 0
   echo "bias code saturated at 0, the linear estimate was $icode_guess"
 end
 alterparam itrim = $icode_best
+alterparam pins_start = 1
 
 * then bisect the capacitor code at the trimmed bias, since a higher code lowers the resonance
 * Each end keeps the resonance found there. Zero marks an end that the bisection never tried.
@@ -92,8 +93,6 @@ foreach step 1 2 3 4
   let middle = floor(($low + $high)/2)
   set middle = "$&middle"
   alterparam ctrim = $middle
-  reset
-  alterparam pins_start = 1
   reset
   op
   let idd_op = -vdd#branch*1000
@@ -115,8 +114,6 @@ end
 if $f_low = 0
   alterparam ctrim = $low
   reset
-  alterparam pins_start = 1
-  reset
   op
   let idd_op = -vdd#branch*1000
   echo "idd_op_ma = $&idd_op"
@@ -128,8 +125,6 @@ if $f_low = 0
 end
 if $f_high = 0
   alterparam ctrim = $high
-  reset
-  alterparam pins_start = 1
   reset
   op
   let idd_op = -vdd#branch*1000

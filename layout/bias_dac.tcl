@@ -541,25 +541,13 @@ proc bias_dac::draw {} {
     }
 
     # Add the resistor implant and block layers that Magic does not write
-    set marks_path [file normalize $::layout_dir/bias_dac_marks.gds]
-    file mkdir [file dirname $marks_path]
-    write_gds $marks_path bias_dac_marks $markers
-    gds readonly true
-    gds read $marks_path
-    gds readonly false
-    load bias_dac -silent
-    box values 0 0 0 0
-    getcell bias_dac_marks
+    add_markers bias_dac $markers
 
     # Save the cell and the kit cells it uses
     select top cell
     lassign [box values] x1 y1 x2 y2
     if {$x1 < -0.001 || $y1 < -0.001 || $y2 > $height + 0.001} {error "bias_dac: drawn outside 0 0 $width $height"}
-    set ::size(bias_dac) [snap $x2 $height]
-    set cells [concat bias_dac [cellname list children bias_dac]]
-    foreach cell $cells {cellname filepath $cell $::layout_dir}
-    writeall force {*}$cells
-    puts "bias_dac: saved $::layout_dir/bias_dac.mag, [join $::size(bias_dac) { x }] um"
+    save_block bias_dac {*}[snap $x2 $height]
 }
 
 bias_dac::draw

@@ -336,22 +336,10 @@ proc cap_bank::draw {} {
     port_label VSS 7 metal3 $vss_x1 0 $vss_x2 0.5 [expr {($vss_x1 + $vss_x2) / 2.0}] 0
 
     # Add the rhigh implant and block layers that Magic does not write
-    set marks_path [file normalize $::layout_dir/cap_bank_marks.gds]
-    file mkdir [file dirname $marks_path]
-    write_gds $marks_path cap_bank_marks $markers
-    gds readonly true
-    gds read $marks_path
-    gds readonly false
-    load cap_bank -silent
-    box values 0 0 0 0
-    getcell cap_bank_marks
+    add_markers cap_bank $markers
 
     # Save the cell and the kit cells it uses
-    set ::size(cap_bank) [snap $width $height]
-    set cells [concat cap_bank [cellname list children cap_bank]]
-    foreach cell $cells {cellname filepath $cell $::layout_dir}
-    writeall force {*}$cells
-    puts "cap_bank: saved $::layout_dir/cap_bank.mag, [join $::size(cap_bank) { x }] um"
+    save_block cap_bank {*}[snap $width $height]
 }
 
 cap_bank::draw

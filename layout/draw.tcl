@@ -48,6 +48,28 @@ proc block_label {cell name layer x1 y1 x2 y2 x y {index ""}} {
     set ::pin($cell.$name) [list [format %.3f $x] [format %.3f $y] $layer]
 }
 
+# Place an upright rsil and return its box, centre, contact offset and half width
+# The generator's guard ring around rsil is too close to its EXTBlock (EXTB.c), so it is left off.
+proc place_rsil {instance x y size} {
+    lassign $size width length
+    lassign [place $instance $x $y sg13g2::rsil w $width l $length bar 0 guard 0] x1 y1 x2 y2
+    return [list $x1 $y1 $x2 $y2 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] \
+        [expr {$length / 2.0 + 0.2}] [expr {$width / 2.0}]]
+}
+
+# Read a block's marker rectangles back in as a cell of their own, since Magic writes no GDS layer it lacks
+proc add_markers {cell markers} {
+    set path [file normalize $::layout_dir/${cell}_marks.gds]
+    file mkdir [file dirname $path]
+    write_gds $path ${cell}_marks $markers
+    gds readonly true
+    gds read $path
+    gds readonly false
+    load $cell -silent
+    box values 0 0 0 0
+    getcell ${cell}_marks
+}
+
 # Open a block's cell empty, so that a second drawing starts clean
 proc open_block {cell} {
     units microns

@@ -24,10 +24,7 @@ puts "lna_stage1: drawing into $::layout_dir"
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-units microns
-cellname create lna_stage1
-load lna_stage1 -silent
-box values 0 0 0 0
+open_block lna_stage1
 
 # Place M1 and Rb1 above it
 # Each drain and source takes its via1 and Metal2 only on the half under its strap, which keeps the stripes
@@ -65,15 +62,9 @@ puts "lna_stage1: M2 at $m2_box"
 # Place Rq upright right of M2, its lower end level with the M2 drain
 set tank_x [expr {$m2_x2 + 0.4}]
 set rq_x [expr {$tank_x + 3.0}]
-# The generator's guard ring around rsil is too close to its EXTBlock (EXTB.c), so Rq has none.
-set rq_box [place Rq $rq_x $row_y sg13g2::rsil \
-    w [lindex $damping_resistor 0] l [lindex $damping_resistor 1] bar 0 guard 0]
-lassign $rq_box rq_x1 rq_y1 rq_x2 rq_y2
-set rq_cx [expr {($rq_x1 + $rq_x2) / 2.0}]
-set rq_cy [expr {($rq_y1 + $rq_y2) / 2.0}]
-set rq_pad [expr {[lindex $damping_resistor 1] / 2.0 + 0.2}]
-set rq_half [expr {[lindex $damping_resistor 0] / 2.0}]
-puts "lna_stage1: Rq at $rq_box"
+lassign [place_rsil Rq $rq_x $row_y $damping_resistor] \
+    rq_x1 rq_y1 rq_x2 rq_y2 rq_cx rq_cy rq_pad rq_half
+puts "lna_stage1: Rq at $rq_x1 $rq_y1 $rq_x2 $rq_y2"
 
 # Place Ct above M2, left of Rq
 set ct_size [expr {$tank_capacitor + 1.2}]

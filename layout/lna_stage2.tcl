@@ -25,10 +25,7 @@ puts "lna_stage2: drawing into $::layout_dir"
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-units microns
-cellname create lna_stage2
-load lna_stage2 -silent
-box values 0 0 0 0
+open_block lna_stage2
 
 # Place Rb3 lying along the bottom and Cc2 above it
 set row_y [expr {$rail_height + 1.0}]
@@ -72,15 +69,9 @@ lassign $cdc_box cdc_x1 cdc_y1 cdc_x2 cdc_y2
 puts "lna_stage2: Cdc at $cdc_box"
 
 # Place Rd upright right of Cdc
-# The generator's guard ring around rsil is too close to its EXTBlock (EXTB.c), so Rd has none.
-set rd_box [place Rd [expr {$cdc_x2 + $gap + 0.5}] $row_y sg13g2::rsil \
-    w [lindex $load_resistor 0] l [lindex $load_resistor 1] bar 0 guard 0]
-lassign $rd_box rd_x1 rd_y1 rd_x2 rd_y2
-set rd_cx [expr {($rd_x1 + $rd_x2) / 2.0}]
-set rd_cy [expr {($rd_y1 + $rd_y2) / 2.0}]
-set rd_pad [expr {[lindex $load_resistor 1] / 2.0 + 0.2}]
-set rd_half [expr {[lindex $load_resistor 0] / 2.0}]
-puts "lna_stage2: Rd at $rd_box"
+lassign [place_rsil Rd [expr {$cdc_x2 + $gap + 0.5}] $row_y $load_resistor] \
+    rd_x1 rd_y1 rd_x2 rd_y2 rd_cx rd_cy rd_pad rd_half
+puts "lna_stage2: Rd at $rd_x1 $rd_y1 $rd_x2 $rd_y2"
 
 set width [expr {$rd_x2 + 0.5}]
 set height [expr {max($cdc_y2, $rd_y2, $cc_y2) + $gap + $rail_height}]

@@ -16,10 +16,7 @@ puts "supply_decap: drawing into $::layout_dir"
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-units microns
-cellname create supply_decap
-load supply_decap -silent
-box values 0 0 0 0
+open_block supply_decap
 
 # Place the four units in a grid
 # The generator stops cap_cmim at 30 um, below the kit's limit of 5625 um2 (MIM.g), so wmax and lmax are raised.
@@ -40,15 +37,9 @@ set caps_y2 [expr {$base_y + $decap_rows * $pitch - $plate_gap}]
 puts [format "supply_decap: %d units up to %.2f %.2f" $index $caps_x2 $caps_y2]
 
 # Place Rdec upright right of the units
-# The generator's guard ring around rsil is too close to its EXTBlock (EXTB.c), so Rdec has none.
-set rd_box [place Rdec [expr {$caps_x2 + 1.5}] $base_y sg13g2::rsil \
-    w [lindex $damping_resistor 0] l [lindex $damping_resistor 1] bar 0 guard 0]
-lassign $rd_box rd_x1 rd_y1 rd_x2 rd_y2
-set rd_cx [expr {($rd_x1 + $rd_x2) / 2.0}]
-set rd_cy [expr {($rd_y1 + $rd_y2) / 2.0}]
-set rd_pad [expr {[lindex $damping_resistor 1] / 2.0 + 0.2}]
-set rd_half [expr {[lindex $damping_resistor 0] / 2.0}]
-puts "supply_decap: Rdec at $rd_box"
+lassign [place_rsil Rdec [expr {$caps_x2 + 1.5}] $base_y $damping_resistor] \
+    rd_x1 rd_y1 rd_x2 rd_y2 rd_cx rd_cy rd_pad rd_half
+puts "supply_decap: Rdec at $rd_x1 $rd_y1 $rd_x2 $rd_y2"
 
 set width [expr {$rd_x2 + 0.5}]
 set height [expr {$caps_y2 + 1.0 + $rail_height}]

@@ -15,5 +15,6 @@ Fix
 ---
 
 Each switch gate is fed through its own 100 kohm rhigh (RG0 to RG3). The gate then sees the driver's noise through
-a pole near 30 MHz, and the noise figure at tt_1v20_27c is 2.10 dB with the 1 kohm drivers in place. The trims are
-static, so the 5 ns gate time constant costs nothing.
+a pole near 30 MHz, and the noise figure at tt_1v20_27c is 2.10 dB with the 1 kohm drivers in place, in the same
+kind of `signoff sim` run of the noise bench on the schematic on 24 December 2026. The trims are static, so the 5 ns
+gate time constant costs nothing. On the extracted core, the sign-off run of the README gives 2.21 dB.

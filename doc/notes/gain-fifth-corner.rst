@@ -14,7 +14,9 @@ Rq sets the tank's gain. It is rsil, whose resistance is lowest at its bcs corne
 Fix
 ---
 
-Rq was raised from 47 ohm to 60 ohm (rsil, 4 by 33 um). S21 at ss_1v08_m40c_bcs is now 12.35 dB on the schematic
-and 12.48 dB through the bond wires, and 16.2 dB at tt_1v20_27c, with no change of current. K through the bond
-wires stays above 2.3 at every corner. The higher tank gain drives M3 harder, which the model's IIP3 must still
+Rq was raised from 47 ohm to 60 ohm (rsil, 4 by 33 um). In `signoff sim` runs of the same benches on the schematic
+on 24 December 2026, with the estimated wire loads still in place, S21 at ss_1v08_m40c_bcs is 12.35 dB, and
+12.48 dB through the bond wires, and 16.2 dB at tt_1v20_27c, with no change of current. K through the bond wires
+stays above 2.3 at every corner in those runs. On the extracted core, the sign-off run of the README gives 12.44 dB
+and 12.84 dB at ss_1v08_m40c_bcs. The higher tank gain drives M3 harder, which the model's IIP3 must still
 show.

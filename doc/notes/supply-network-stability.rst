@@ -21,4 +21,5 @@ part of the degeneration, so the lumped Ls is 0.6 nH, and every bench draws that
 of decoupling in series with 10 ohm (supply_decap), which keeps the Q of the supply loop at 0.87 and improves S22
 at the slow corners by about 2 dB. The sparam_package bench then gives K of at least 2.4 and S21 of at least
 12.5 dB at the five corners on the schematic, in the `signoff sim` run of all benches at the five corners on
-24 December 2026.
+24 December 2026. On the extracted core, the sign-off run of the README gives K of at least 1.49, at ff_1v32_m40c,
+and S21 of at least 12.84 dB through the bond wires.

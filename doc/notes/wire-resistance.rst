@@ -5,9 +5,11 @@ signoff extracts the drawn core with wiring capacitance only, its default, and e
 configuration is judged on that netlist. A trial with wire resistance as well (parasitics = "rc", now
 sweeps/rc.toml) showed two faults of the first drawing that the capacitance-only netlist cannot show.
 
-The figures below come from operating points and runs of the noise and sparam benches at tt_1v20_27c on
-24 December 2026, on the netlist that `signoff extract sweeps/rc.toml lna_core` wrote for each version of the
-layout scripts. The same benches on the capacitance-only netlist of the first drawing gave 13.29 mA from the
+The figures below come from runs at tt_1v20_27c on 24 December 2026, on the netlist that
+`signoff extract sweeps/rc.toml lna_core` wrote for each version of the layout scripts. The currents and node
+voltages come from operating points of a scratch copy of the noise bench's deck, kept outside the repository, that
+prints them. S11, S21 and the noise figure come from `signoff sim sweeps/rc.toml sparam noise`. The series
+resistances come from solving each net's extracted resistors with a scratch script, also outside the repository. The same benches on the capacitance-only netlist of the first drawing gave 13.29 mA from the
 supply, 6.08 mA in stage 1, S11 of -33.8 dB and a noise figure of 2.21 dB.
 
 Bias replicas set the stages high
