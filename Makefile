@@ -6,13 +6,14 @@ CELLS := lna_stage1 cap_bank bias_dac lna_stage2 supply_decap
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIG := signoff/kowtrim_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := function sparam noise power trim
+BENCHES := function sparam sparam_package noise power shutdown trim model
 TYPICAL := tt_1v20_27c
 CORNERS := tt_1v20_27c,ss_1v08_85c,ss_1v08_m40c,ff_1v32_m40c,ss_1v08_m40c_bcs
 CROSSINGS := x_ss_1v32_m40c,x_ff_1v08_85c,x_ff_1v32_m40c_bcs,x_ff_1v08_85c_bcs,x_ss_1v08_85c_wcs
+SIGNOFF_RUN := build/signoff/kowtrim_lna
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check test pytest signoff pending clean
+.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
 setup: build/setup.stamp
@@ -70,6 +71,23 @@ trim64: setup netlist layout
 rc-check: setup netlist layout
 	signoff sim sweeps/rc.toml sparam noise --corner $(CORNERS) --samples 0 --out build/rc_check
 	cat build/rc_check/spec/table.md
+
+# Sweep the bank's upper steps on the schematic with and without its resistor and switch parasitics, outside CI
+bank-parasitics: setup netlist
+	signoff sim sweeps/bank_parasitics.toml bank_parasitics --corner $(TYPICAL) --samples 0 --schematic --out build/bank_parasitics
+
+# Check the model's IIP3 against a two-tone transient of the transistors at every corner, outside CI
+two-tone: setup netlist layout
+	signoff sim sweeps/two_tone.toml model two_tone --corner $(CORNERS) --samples 0 -j 2 --out build/two_tone
+	cat build/two_tone/spec/table.md
+
+# Run the datasheet's curves at every corner, two runs at a time, and plot them with the last sign-off and two-tone
+# runs, outside CI
+datasheet: setup netlist layout
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || { echo "no sign-off run in $(SIGNOFF_RUN): run make signoff first"; exit 1; }
+	@test -d build/two_tone/spec/model || { echo "no two-tone run in build/two_tone: run make two-tone first"; exit 1; }
+	signoff sim sweeps/datasheet.toml curves --corner $(CORNERS) --samples 0 -j 2 --out build/datasheet
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --curves build/datasheet --two-tone build/two_tone --out doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest

@@ -4,14 +4,14 @@
 * starts with every pin low, the trims rise at 2 ns and EN at 10 ns. With pins_start=1 every pin starts at its
 * final level, which an operating point needs too, because ngspice falls back to the time-zero levels when its
 * operating point search fails.
-.param ctrim=8 itrim=8 pins_start=1
+.param ctrim=8 itrim=8 pins_start=1 enable=1
 .param ct3_level={vdd*floor(ctrim/8)} ct2_level={vdd*(floor(ctrim/4)-2*floor(ctrim/8))}
 .param ct1_level={vdd*(floor(ctrim/2)-2*floor(ctrim/4))} ct0_level={vdd*(ctrim-2*floor(ctrim/2))}
 .param it3_level={vdd*floor(itrim/8)} it2_level={vdd*(floor(itrim/4)-2*floor(itrim/8))}
 .param it1_level={vdd*(floor(itrim/2)-2*floor(itrim/4))} it0_level={vdd*(itrim-2*floor(itrim/2))}
 
 * enable
-ven en_source 0 dc {vdd} pulse({vdd*pins_start} {vdd} 10n 100p 100p 100u 200u)
+ven en_source 0 dc {vdd*enable} pulse({vdd*enable*pins_start} {vdd*enable} 10n 100p 100p 100u 200u)
 ren en_source en 1k
 
 * capacitor code

@@ -3,7 +3,7 @@ Design review
 
 The plan of kowtrim_lna was reviewed before design work by reading and hand calculation, with no simulation. Each
 finding below gives the failing case, its severity, the fix taken in the design and the test or run that covers it.
-Where the cover is not built yet, the finding says so, and signoff/pending lists the missing part.
+Every finding now has its cover.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,14 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
      - A gain split counted from LNA_IN gives 26 dB of S21 and an IIP3 near -14 dBm.
      - serious
      - Gains count from RFIN, about 13 dB to TANK and 2 dB in M3.
-     - Sparam and function benches. The model bench and rows iip3 and model_s21 are pending.
+     - Sparam and function benches. The model bench's stage 1 spans RFIN to TANK with Lg and the bank inside, and
+       rows iip3 and model_s21 judge it at every corner.
    * - R6
      - Rb3 tied to VDD moves the model's IIP3 by only 1 to 2 dB and would not fail iip3.
      - serious
      - The model's planted fault is Rq drawn ten times too large.
-     - Pending, the fault needs the model.
+     - Planted fault rq_ten_times against row iip3. In a copy with the patch applied, the model bench gave 27.55 dB
+       of S21 (16.07 dB without it) and an IIP3 of -17.2 dBm at tt_1v20_27c.
    * - R7
      - With a -30 dBm tone the supply current carries about ±7% of ripple, so a 5% start-up band never holds.
      - serious
@@ -65,9 +67,10 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
    * - R9
      - A resonance that needs code 17 written into four bits sets code 1 and puts the resonance 6.5% high.
      - moderate
-     - The bank moves the resonance by +10.0% to -5.2% from code 0 to 15 at tt_1v20_27c (the signoff run made by .ci/run on a clean clone on 23 December 2026), and the search takes only codes 0 to 15.
-       The Python trim procedure will clamp and report saturation.
-     - Trim bench at ss_1v08_85c. The synthetic Touchstone case for the procedure is pending with the procedure.
+     - The bank moves the resonance by +10.0% to -5.2% from code 0 to 15 at tt_1v20_27c (the signoff run made by .ci/run on a clean clone on 23 December 2026).
+       The Python trim procedure clamps to 0 to 15 and prints saturated = 1.
+     - Trim bench at ss_1v08_85c. Tests test_resonance_needing_code_17_clamps_to_15 and
+       test_resonance_below_code_0_clamps_to_0 on synthetic Touchstone files in tests/cases/.
    * - R10
      - At ss_1v08_85c S21 falls to about 10.7 dB from a 14 dB typical budget.
      - moderate
@@ -82,10 +85,11 @@ Where the cover is not built yet, the finding says so, and signoff/pending lists
      - A trim check that drew a new mismatch sample would compare two chips' mirrors and fail bias_trimmed on about
        40% of samples.
      - moderate
-     - Every measurement of one sample runs in one ngspice run, which keeps its mismatch across alterparam and reset.
-     - Trim bench prints repeat_idd_delta_pct, the reset codes measured twice. It reads within ±5e-4 % over every
-       sample of the signoff run made by .ci/run on a clean clone on 23 December 2026. That is the transient's
-       tolerance, where a second chip would differ by percent.
+     - Every ngspice run of one sample includes the same header, seed and netlist with the same instance lines,
+       and varies only parameters and analyses, so every run draws the same mismatch.
+     - Trim bench prints repeat_idd_delta_pct, the reset codes measured again in a separate ngspice run. It read
+       exactly 0 in all 69 runs of the sign-off run of 24 December 2026 that ended at 04:36 UTC, where a second chip
+       would differ by percent.
 
 Review of the first cut
 -----------------------
@@ -146,7 +150,9 @@ R19 to R23.
      - serious
      - Bias first, then the match at the returned ITRIM. Files carry both codes, and the match step refuses a file
        that names other codes.
-     - Pending, with the Python trim procedure.
+     - The trim bench, which runs the bias step, applies its code and only then measures the files. Tests
+       test_files_at_another_itrim_are_refused (files at ITRIM 8 given with --itrim 13) and
+       test_file_given_as_another_ctrim_is_refused.
    * - R20
      - Ls and the RF source's ground share the VSS wire, which adds to the degeneration and costs about 1.2 dB of
        S21.
@@ -163,8 +169,12 @@ R19 to R23.
      - A single-tone fit per stage leaves out stage 1's second-order products mixing in stage 2, so the model would
        read 1 to 2 dB optimistic.
      - moderate
-     - a2 per stage from the second harmonic, and the cross term 2·a1·a2·b2 in the cascade.
-     - Pending, with the behavioural model.
+     - a2 per stage from the second harmonic, and the cross term 2·a1·a2·b2 in the cascade. The drawn amplifier holds
+       TANK at DC through Lload, so the model takes the difference products from the measured shift of TANK's mean
+       and the sum products from the second harmonic (see the document Behavioural model).
+     - Model bench, rows iip3 and model_s21. The two-tone run of make two-tone, recorded in the document Behavioural
+       model. Tests test_cascade_of_unequal_stages, test_cascade_of_unequal_stages_reversed and
+       test_two_tone_of_a_cascade_meets_the_model.
    * - R23
      - The plan's CPU estimate for the extracted run was stale.
      - moderate

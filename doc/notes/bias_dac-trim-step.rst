@@ -63,6 +63,6 @@ at code 0 and 2.2% below it at code 15 at tt_1v20_27c. These ratios come from th
 Fix
 ---
 
-The trim does not rely on the step. The trim bench takes its first guess from the DAC law and then measures that
-code and its two neighbours, so the trimmed current lands within half a measured step of 13.3 mA. The Python trim
-procedure must do the same, or take the step as 4.5% of the current at the reset code.
+The trim does not rely on the DAC's step. From one point the Python trim procedure takes the supply current as
+proportional to 14.2 + code, which is a step of 4.5% of the current at the reset code. The trim bench then measures
+the code that this returns and runs the bias step again on both points, so that the step is the chip's own.

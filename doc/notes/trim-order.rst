@@ -15,4 +15,6 @@ Fix
 ---
 
 The bench now trims the bias first and searches the capacitor code at the trimmed bias. The same command
-then gave a resonance error of -0.30% to +0.34%. The Python trim procedure must keep the same order.
+then gave a resonance error of -0.30% to +0.34%. The Python trim procedure keeps the same order. The trim bench runs
+its bias step, applies the code, and only then measures the two files for the match step, and each file's comment
+line names both codes, so that the match step refuses files measured at another ITRIM.

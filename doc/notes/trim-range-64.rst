@@ -8,8 +8,9 @@ needs the most current from the DAC and ff_1v32_m40c the least, so these two cor
 You run the check with `make trim64`, which runs the trim bench of sweeps/trim64.toml on the extracted core for
 64 mismatch samples at each of the two corners, outside CI. Its rows bias_trimmed_64 and itrim_code_64 hold the
 bias error after trim within ±5% and the code within 2 to 13, which leaves two codes to spare at each end. The run
-of 24 December 2026 at 02:00 UTC, on the core drawn by the layout scripts of that day, took 15.4 minutes on 8 cores
-(a median of 54 s for each sample) and gave the figures below.
+of 24 December 2026 that ended at 04:18 UTC took 13.0 minutes on 8 cores with the trim bench that runs the Python
+trim procedure (bias step on the reset code, then on both the reset code and the code it returned) and gave the
+figures below.
 
 .. list-table::
    :header-rows: 1
@@ -24,17 +25,21 @@ of 24 December 2026 at 02:00 UTC, on the core drawn by the layout scripts of tha
      - -2.80% to +1.21%
    * - ff_1v32_m40c
      - 6 to 8
-     - 19, 35 and 10
-     - -2.87% to +1.69%
+     - 20, 33 and 11
+     - -2.92% to +1.76%
 
 Every sample ends between codes 6 and 11, which leaves six codes below and four above. No sample saturates the
-search. The worst bias error after trim is -2.87%, in sample 9 at ff_1v32_m40c, against the ±5% of the
+bias step. The worst bias error after trim is -2.92%, in sample 18 at ff_1v32_m40c, against the ±5% of the
 specification, and it is within the 4.0% to 4.7% step of one code.
 
 The same runs trim the input resonance to within -0.20% to -0.06% of 1.8 GHz at the nominal corners, and give S11
-after trim of -44.6 dB or better, with CTRIM at 5 or 6 in the mismatch samples.
+after trim of -44.6 dB or better.
 
-The bias search runs on transients, so an operating point that falls back to a disabled chip, as the note
+An earlier run of 24 December 2026 at 02:00 UTC, with the first trim bench, which searched the codes in ngspice,
+gave the same spread of codes (16, 35 and 13 samples on codes 9 to 11 at ss_1v08_m40c, 19, 35 and 10 on codes 6 to
+8 at ff_1v32_m40c) and a worst error of -2.87%.
+
+The bias step takes its currents from transients, so an operating point that falls back to a disabled chip, as the note
 "Operating point falls back to a disabled chip" describes, does not move its code or its error.
 
 An earlier run of the same configuration on the schematics alone, on 24 December 2026, before the core was drawn,

@@ -1,0 +1,314 @@
+"""Trim bench at one sample"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Keep bytecode caches out of the project tree, since signoff runs this from the root.
+sys.dont_write_bytecode = True
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kowtrim import sparam  # noqa: E402
+
+RESET_CODE = 8
+TARGET_IDD = 13.3e-3
+TARGET_FREQUENCY = 1.8e9
+SWEEP = "lin 181 1.4e9 2.3e9"
+
+# The source and the load are port sources, whose own 50 ohm stands in every analysis, so that the S-parameter
+# runs and the transients see exactly the same instance lines.
+CIRCUIT = """\
+* supplies and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* Ls return bond wire
+llsgnd lsgnd lsgnd_wire 0.5n
+rlsgnd lsgnd_wire 0 0.1
+
+* 50 ohm source and load
+vsrc rfin 0 dc 0 ac 1 portnum 1 z0 50
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
+vload rfout 0 dc 0 ac 0 portnum 2 z0 50
+"""
+
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|timestep too small|no such command|"
+    r"is not a valid .* line, ignored|^\s*undefined parameter|unable to open|too (few|many) parameters",
+    re.IGNORECASE | re.MULTILINE,
+)
+RESULT = re.compile(r"^result (\w+) = (\S*)\s*$", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """A run or a step of the bench that failed."""
+
+
+def report(message):
+    print(f"trim_bench: {message}", file=sys.stderr, flush=True)
+
+
+# ngspice runs
+
+def set_codes(ctrim, itrim, pins_start):
+    return [
+        f"alterparam ctrim = {ctrim}",
+        f"alterparam itrim = {itrim}",
+        f"alterparam pins_start = {pins_start}",
+        "reset",
+    ]
+
+
+def supply_transient(ctrim, itrim):
+    # Start disabled and raise EN at 10 ns, so that no operating point search is needed
+    return set_codes(ctrim, itrim, 0) + [
+        "tran 1n 1u 0 1n",
+        "let idd = -vdd#branch",
+        "meas tran idd_avg avg idd from=900n to=1u",
+        'echo "result idd_avg = $&idd_avg"',
+    ]
+
+
+def operating_point(ctrim, itrim):
+    # Set every pin at its final level, so that an operating point that falls back to a transient still finds
+    # the chip enabled
+    return set_codes(ctrim, itrim, 1) + [
+        "op",
+        "let idd_op = -vdd#branch*1000",
+        'echo "result idd_op_ma = $&idd_op"',
+    ]
+
+
+def input_sweep(resonance):
+    lines = [
+        f"ac {SWEEP}",
+        "let zin = v(rfin)/(-vsrc#branch)",
+        "let reactance = imag(zin)",
+        "let reflection = db((zin-50)/(zin+50))",
+        f"meas ac s11 find reflection at={TARGET_FREQUENCY:g}",
+        'echo "result s11_db = $&s11"',
+    ]
+    if resonance:
+        lines += ["meas ac f_res when reactance=0 rise=1", 'echo "result f_res = $&f_res"']
+    return lines
+
+
+def s_parameters(name):
+    return ["let Rbase = 50", f"sp {SWEEP}", "let Rbase = 50", f"wrs2p {name}"]
+
+
+def read_results(name, done, log):
+    """The results that one ngspice run echoed, {name: [values]}, once its output shows no error."""
+    problems = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
+    if done.returncode != 0:
+        problems.insert(0, f"exit code {done.returncode}")
+    if problems:
+        raise BenchError(f"ngspice run {name} failed ({'; '.join(problems[:3])}); see {log}")
+    if "Transient op finished" in done.stdout:
+        report(f"note: run {name}: an operating point converged only by ngspice's transient fallback")
+
+    results = {}
+    for result, value in RESULT.findall(done.stdout):
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BenchError(f"ngspice run {name} printed '{result} = {value}'; see {log}")
+        results.setdefault(result, []).append(number)
+    return results
+
+
+def single(results, name, run):
+    values = results.get(name, [])
+    if len(values) != 1:
+        raise BenchError(f"ngspice run {run} printed {len(values)} values of {name} where one was expected")
+    return values[0]
+
+
+def add_code_line(path, ctrim, itrim):
+    """Write the tester's code line after the comment lines that open the file."""
+    lines = path.read_text().splitlines()
+    opening = next((k for k, line in enumerate(lines) if not line.startswith("!")), len(lines))
+    lines.insert(opening, f"! CTRIM {ctrim} ITRIM {itrim}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+class Sample:
+    """The ngspice runs of one sample, in its run folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.operating_currents = []
+
+    def deck(self, name, control):
+        lines = [
+            f"kowtrim_lna trim bench, run {name}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{ROOT}/spice/kowtrim_lna.spice"',
+            f'.include "{ROOT}/benches/pins.inc"',
+            "",
+            CIRCUIT,
+            ".control",
+            "set num_threads=1",
+            "save vdd#branch v(rfin) vsrc#branch",
+            *control,
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, control):
+        deck = self.folder / f"trim_{name}.sp"
+        log = self.folder / f"trim_{name}.log"
+        deck.write_text(self.deck(name, control))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(done.stdout + "\n* standard error\n" + done.stderr)
+        return read_results(name, done, log)
+
+    def reset_codes(self):
+        control = supply_transient(RESET_CODE, RESET_CODE) + operating_point(RESET_CODE, RESET_CODE)
+        results = self.run("reset", control + input_sweep(resonance=False))
+        self.operating_currents.append(single(results, "idd_op_ma", "reset"))
+        return single(results, "idd_avg", "reset"), single(results, "s11_db", "reset")
+
+    def tester_file(self, ctrim, itrim):
+        """Measure S-parameters at the codes and write them as the tester does."""
+        name = f"c{ctrim}_i{itrim}"
+        path = self.folder / f"trim_{name}.s2p"
+        path.unlink(missing_ok=True)
+        results = self.run(name, operating_point(ctrim, itrim) + s_parameters(path.name))
+        self.operating_currents.append(single(results, "idd_op_ma", name))
+        if not path.is_file():
+            raise BenchError(f"ngspice run {name} wrote no {path.name}")
+        add_code_line(path, ctrim, itrim)
+        return path
+
+    def trimmed_codes(self, ctrim, itrim):
+        control = supply_transient(ctrim, itrim) + operating_point(ctrim, itrim)
+        results = self.run("trimmed", control + input_sweep(resonance=True))
+        self.operating_currents.append(single(results, "idd_op_ma", "trimmed"))
+        return tuple(single(results, figure, "trimmed") for figure in ("idd_avg", "s11_db", "f_res"))
+
+    def supply_current(self, name, ctrim, itrim):
+        results = self.run(name, supply_transient(ctrim, itrim))
+        return single(results, "idd_avg", name)
+
+
+# Trim procedure
+
+def trim_step(*arguments):
+    """Run one step of python3 -m kowtrim.trim and return its figures."""
+    command = [sys.executable, "-m", "kowtrim.trim", *map(str, arguments)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    for line in done.stderr.splitlines():
+        report(f"  {line}")
+    if done.returncode != 0:
+        raise BenchError(f"the {arguments[0]} step exited with {done.returncode}")
+
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, separator, value = line.partition("=")
+        try:
+            figures[name.strip()] = float(value) if separator else math.nan
+        except ValueError:
+            figures[name.strip()] = math.nan
+        if not math.isfinite(figures[name.strip()]):
+            raise BenchError(f"the {arguments[0]} step printed '{line}'")
+    return figures
+
+
+def whole_code(figures, name):
+    value = figures.get(name)
+    if value is None or value != round(value):
+        raise BenchError(f"the trim step gave {name} = {value}")
+    return int(value)
+
+
+# Bench
+
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
+    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+
+
+def trim_sample(sample):
+    # Measure the reset codes
+    idd_reset, s11_untrim = sample.reset_codes()
+    report(f"reset codes: supply current {idd_reset * 1e3:.4f} mA, S11 {s11_untrim:.2f} dB")
+
+    # Trim the bias first, because the bias moves the gate's capacitance
+    reset_point = f"{RESET_CODE}={idd_reset:.9g}"
+    bias = trim_step("bias", "--idd", reset_point, "--target", f"{TARGET_IDD:g}")
+    itrim = whole_code(bias, "itrim_code")
+    report(f"bias step on one point: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
+
+    # Measure the code found and take the step from both points
+    if itrim != RESET_CODE:
+        idd_first = sample.supply_current("bias", RESET_CODE, itrim)
+        report(f"ITRIM {itrim}: supply current {idd_first * 1e3:.4f} mA")
+        first_point = f"{itrim}={idd_first:.9g}"
+        bias = trim_step("bias", "--idd", reset_point, "--idd", first_point, "--target", f"{TARGET_IDD:g}")
+        itrim = whole_code(bias, "itrim_code")
+        report(f"bias step on two points: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
+
+    # Measure at CTRIM 8 and four codes to the side that its resonance points to
+    reset_file = sample.tester_file(RESET_CODE, itrim)
+    resonance = sparam.input_resonance(sparam.read_two_port(reset_file), near=TARGET_FREQUENCY)
+    other = RESET_CODE + 4 if resonance > TARGET_FREQUENCY else RESET_CODE - 4
+    report(f"resonance {resonance / 1e6:.1f} MHz at CTRIM {RESET_CODE}, so the second file is at CTRIM {other}")
+    other_file = sample.tester_file(other, itrim)
+
+    # Trim the capacitor code at the trimmed bias
+    files = ["--s2p", f"{RESET_CODE}={reset_file}", "--s2p", f"{other}={other_file}"]
+    match = trim_step("match", "--itrim", itrim, *files)
+    ctrim = whole_code(match, "ctrim_code")
+    saturated = whole_code(match, "saturated")
+    report(f"match step: CTRIM {ctrim}, predicted {match.get('f_res_mhz', math.nan):.1f} MHz, saturated {saturated}")
+
+    # Check at the codes returned
+    idd_trim, s11_trim, f_trim = sample.trimmed_codes(ctrim, itrim)
+    report(f"trimmed: supply current {idd_trim * 1e3:.4f} mA, resonance {f_trim / 1e6:.2f} MHz, S11 {s11_trim:.2f} dB")
+
+    # Measure the reset codes again in a run of their own, which must see the same chip
+    idd_repeat = sample.supply_current("repeat", RESET_CODE, RESET_CODE)
+    report(f"reset codes again: supply current {idd_repeat * 1e3:.4f} mA")
+
+    return {
+        "s11_untrim_db": s11_untrim,
+        "s11_trim_db": s11_trim,
+        "f_res_error_pct": (f_trim / TARGET_FREQUENCY - 1) * 100,
+        "bias_error_pct": (idd_trim / TARGET_IDD - 1) * 100,
+        "repeat_idd_delta_pct": (idd_repeat / idd_reset - 1) * 100,
+        "ctrim_code": ctrim,
+        "itrim_code": itrim,
+    }
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        sample = Sample(folder, header, netlist)
+        figures = trim_sample(sample)
+    except (BenchError, OSError, sparam.TouchstoneError, sparam.ResonanceError) as error:
+        report(f"failed: {error}")
+        return 1
+
+    for current in sample.operating_currents:
+        print(f"idd_op_ma = {current:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+"""Synthetic tester files for the trim tests"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Keep bytecode caches out of the project tree, since this runs as a script too.
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+
+from kowtrim.trim import bank_units  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+Z0 = 50.0
+GRID = np.linspace(1.4e9, 2.3e9, 181)
+STAMP = "! Written by tests/cases/trim_cases.py, which writes every trim_ case; run it again rather than edit this file"
+
+# Stage 2 as seen from the input, the same on every chip
+S21 = 5.0 * np.exp(-2j)
+S12 = 0.02 * np.exp(0.5j)
+S22 = 0.2 * np.exp(-1j)
+
+
+@dataclass(frozen=True)
+class Chip:
+    """A series RLC input with the bank law and the gate in series, a lossy inductor, and a lossy pad in shunt."""
+
+    name: str
+    unit: float
+    gate: float
+    inductance: float
+    itrim: int
+    codes: tuple
+    resistance: float = 50.0
+    inductor_q: float = 10.0
+    pad_capacitance: float = 0.15e-12
+    pad_resistance: float = 5.0
+
+    def input_impedance(self, frequency, code):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        bank = self.unit * bank_units(code)
+        series_capacitance = 1 / (1 / bank + 1 / self.gate)
+        series = (
+            self.resistance
+            + omega * self.inductance / self.inductor_q
+            + 1j * (omega * self.inductance - 1 / (omega * series_capacitance))
+        )
+        pad = self.pad_resistance + 1 / (1j * omega * self.pad_capacitance)
+        return series * pad / (series + pad)
+
+    def file_name(self, code):
+        return f"trim_{self.name}_c{code}_i{self.itrim}.s2p"
+
+
+# The inductance of each chip puts 1.8 GHz near code 6, 11, 17 and -2. The msb chip has the unit and gate of the
+# extracted core and puts 1.8 GHz nearest code 6, where one equal unit a code would choose code 7.
+CHIPS = {
+    chip.name: chip
+    for chip in (
+        Chip("typical", unit=110e-15, gate=0.55e-12, inductance=18.90e-9, itrim=8, codes=(4, 8, 12)),
+        Chip("high", unit=99e-15, gate=0.53e-12, inductance=19.01e-9, itrim=11, codes=(8, 12)),
+        Chip("beyond15", unit=100e-15, gate=0.57e-12, inductance=17.09e-9, itrim=13, codes=(8, 12)),
+        Chip("below0", unit=121e-15, gate=0.57e-12, inductance=21.14e-9, itrim=3, codes=(4, 8)),
+        Chip("msb", unit=150e-15, gate=0.86e-12, inductance=12.52e-9, itrim=8, codes=(4, 8)),
+    )
+}
+
+
+def touchstone(rows, code_line=True, ctrim=8, itrim=8, title="synthetic kowtrim_lna input"):
+    """The text of a sweep in the form of ngspice's wrs2p, with the tester's code line."""
+    lines = [STAMP, "!2-port S-parameter file", f"!Title: {title}"]
+    if code_line:
+        lines.append(f"! CTRIM {ctrim} ITRIM {itrim}")
+    lines += [
+        "# Hz S RI R 50",
+        "!freq           ReS11          ImS11          ReS21          ImS21"
+        "          ReS12          ImS12          ReS22          ImS22",
+    ]
+    lines += rows
+    return "\n".join(lines) + "\n"
+
+
+def rows(chip, code):
+    s11 = (chip.input_impedance(GRID, code) - Z0) / (chip.input_impedance(GRID, code) + Z0)
+    written = []
+    for k, frequency in enumerate(GRID):
+        values = [frequency]
+        for term in (s11[k], S21, S12, S22):
+            values += [term.real, term.imag]
+        written.append(" " + "  ".join(f"{value: .6e}" for value in values) + "  ")
+    return written
+
+
+def cases():
+    """{file name: text} of every case."""
+    written = {}
+
+    # Write each chip's sweeps
+    for chip in CHIPS.values():
+        for code in chip.codes:
+            text = touchstone(rows(chip, code), ctrim=code, itrim=chip.itrim, title=f"synthetic chip {chip.name}")
+            written[chip.file_name(code)] = text
+
+    # Spoil the typical chip's sweep at code 8
+    good = rows(CHIPS["typical"], 8)
+    written["trim_no_code_line.s2p"] = touchstone(good, code_line=False)
+    written["trim_bad_code_line.s2p"] = touchstone(good).replace("! CTRIM 8 ITRIM 8", "! CTRIM eight ITRIM 8")
+    written["trim_two_code_lines.s2p"] = touchstone(good).replace("# Hz", "! CTRIM 4 ITRIM 8\n# Hz")
+    written["trim_truncated.s2p"] = touchstone(good[:90] + [good[90][:60]])
+    written["trim_not_a_number.s2p"] = touchstone(good[:40] + [good[40].replace("0e", "Oe", 1)] + good[41:])
+
+    # Keep one port of the same sweep
+    one_port = [" " + "  ".join(row.split()[:3]) for row in good]
+    written["trim_one_port_data.s2p"] = touchstone(one_port)
+    written["trim_one_port.s1p"] = touchstone(one_port).replace("!2-port", "!1-port")
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=HERE, help="folder to write into, by default this one")
+    arguments = parser.parse_args()
+    for name, text in cases().items():
+        (arguments.output / name).write_text(text)
+        print(f"wrote {arguments.output / name}")
+
+
+if __name__ == "__main__":
+    main()

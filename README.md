@@ -21,10 +21,13 @@ input loop. Every bench draws that wire.
 
 ## Results
 
-These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 at 01:46 UTC, made on
-the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its wiring capacitance and
-simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. Typical is tt_1v20_27c with both trims
-at their reset code 1000. The worst column is over the five locked corners, ss_1v08_m40c_bcs among them.
+These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 that ended at 04:36 UTC,
+made by `make signoff` on the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its
+wiring capacitance and simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. IIP3 and the
+model's S21 come from the behavioural model, whose coefficients the model bench fits to sweeps of that extracted
+core at each corner. Typical is tt_1v20_27c with both trims at their reset code 1000. The worst column is over the
+five locked corners, ss_1v08_m40c_bcs among them. The datasheet (doc/datasheet.rst) gives every corner, the curves
+and the trim procedure for the tester.
 
 | Figure | Typical | Worst over the five corners | Limit |
 |---|---|---|---|
@@ -32,21 +35,25 @@ at their reset code 1000. The worst column is over the five locked corners, ss_1
 | Transient gain, -30 dBm tone at 1.8 GHz | 16.04 dB | 12.41 dB (ss_1v08_m40c_bcs) | at least 10 dB |
 | Noise figure at 1.8 GHz | 2.21 dB | 3.04 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
 | S11 at 1.8 GHz, reset codes | -33.8 dB | -29.1 dB (ss_1v08_m40c) | at most -8 dB |
-| S11 at 1.8 GHz, after trim | -35.3 dB | -29.2 dB (ss_1v08_85c) | at most -8 dB |
-| Input resonance after trim | +0.42% | +0.42% (tt_1v20_27c) | within ±1% of 1.8 GHz |
+| S11 at 1.8 GHz, after trim | -35.3 dB | -30.1 dB (ss_1v08_85c) | at most -8 dB |
+| Input resonance after trim | +0.42% | +0.42% (tt_1v20_27c) | within ±1% of 1.8 GHz (project row) |
 | Least Rollett K, 0.1 to 10 GHz, nine trim codes | 245 | 245 (tt_1v20_27c) | above 1 |
 | Greatest abs(Delta), 0.1 to 10 GHz | 0.951 | 0.967 (ss_1v08_m40c_bcs) | below 1 |
 | Least K through the bond wires | 1.94 | 1.49 (ff_1v32_m40c) | above 1 (project row) |
 | Greatest abs(Delta) through the bond wires | 0.951 | 0.968 (ss_1v08_m40c_bcs) | below 1 (project row) |
 | S21 through the bond wires | 16.16 dB | 12.84 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
 | Supply current of every AC operating point | 13.29 mA | 12.37 mA (ss_1v08_m40c) | above 6.65 mA (project rows) |
-| Supply current after trim, 16 mismatch samples | -1.62% to +1.53% | -2.87% (ff_1v32_m40c sample 9) | within ±5% of 13.3 mA |
+| Supply current after trim, 16 mismatch samples | -1.62% to +1.59% | -2.87% (ff_1v32_m40c sample 9) | within ±5% of 13.3 mA |
 | Power, enabled | 15.95 mW | | at most 23 mW |
 | Start-up from EN | 547 ns | 707 ns (ss_1v08_m40c) | at most 1 us |
-| IIP3 (model) | not measured | | at least -10 dBm |
+| Supply current with EN low | 0.023 uA | 0.039 uA (ss_1v08_85c) | at most 1 uA (project row) |
+| IIP3, tones at 1.8 and 1.805 GHz (model) | -6.31 dBm | -6.94 dBm (ss_1v08_m40c) | at least -10 dBm (-5 dBm stretch) |
+| Model S21 against the transistors | 0.15 dB | 0.16 dB (ss_1v08_m40c) | at most 0.5 dB |
 
-S22 at typical is -11.2 dB and the input resonance at the reset codes is at 1792 MHz. IIP3 and the agreement of the
-model with the transistors are not measured, because the behavioural model is not built yet.
+S22 at typical is -11.2 dB and the input resonance at the reset codes is at 1792 MHz. The stretch goal for IIP3 is
+missed at every corner, by 0.04 dB at ss_1v08_m40c_bcs and by 1.94 dB at ss_1v08_m40c, because stage 2 sets the
+linearity. A two-tone transient of the transistors, run by `make two-tone`, gave IIP3 within 0.13 dB of the model
+at every corner (document Behavioural model).
 
 The schematics alone, without the drawn core's wiring, put the input resonance near 2.1 GHz, so the trim codes and
 the match are judged on the extracted core only. The extraction that signoff makes by default, and that these rows
@@ -56,8 +63,9 @@ noise figure of 2.89 dB at typical, and a worst S21 of 12.80 dB (ss_1v08_m40c_bc
 (ss_1v08_85c), inside every limit. About 10 ohm of wiring in series with the input costs 0.55 dB to 0.71 dB of
 noise figure over the corners. The note Wire resistance in the drawn core gives the cause and what is still open.
 
-The crossings of the ranges are written up in the document Crossings of the ranges, the 64-sample trim run in the
-note ITRIM range over 64 mismatch samples, and the drawn core in the document Drawn core, all under doc/.
+The capacitor bank does not step evenly: codes 7 and 8 give almost the same input resonance. The trim procedure
+counts the bank by its drawn law and picks the nearest code at every corner, but the bank itself is open in
+signoff/pending, and the note Trim one code off next to the bank's MSB step gives the cause.
 
 ## Commands
 
@@ -73,12 +81,10 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 `.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. `make test`
 runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault) and then
 `signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
-core). In the sign-off run named above, one trim sample on the extracted core took a median of 52 s of ngspice time
-and one S-parameter run 12 s, with eight runs at once on a machine with 8 cores. The whole `signoff run
-signoff/kowtrim_lna.toml` took 10.0 minutes of wall time. A clean-clone run of
-.ci/run with an empty HOME that ended on 24 December 2026 at 02:36 UTC, on the same machine, took 12.0 minutes in all, of which
-`make test` took 716 s. Both configurations gave the verdicts above, SIGNOFF PASS for lna_core and SIGNOFF OPEN for
-kowtrim_lna with only the model's rows open.
+core, and the CTRIM and Rq faults). In the sign-off run named above, one trim sample on the extracted core took a
+median of 50 s of ngspice time, one model run 143 s and one S-parameter run 17 s, with eight runs at once on a
+machine with 8 cores. `make signoff` took 18.0 minutes of wall time for both configurations, of which the planted
+faults took 6.5 minutes.
 
 These targets run outside CI, each into its own folder under build/:
 
@@ -90,6 +96,9 @@ These targets run outside CI, each into its own folder under build/:
 | `make bias-decks` | the bias_dac block decks at the five locked corners, on the schematic | the bias_dac notes |
 | `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | ITRIM range over 64 mismatch samples |
 | `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners | Drawn core, section Extraction |
+| `make two-tone` | the model bench beside a two-tone transient of the transistors, at the five locked corners | Behavioural model |
+| `make bank-parasitics` | the bank's upper steps on the schematic with and without its resistor and switch parasitics | Trim one code off next to the bank's MSB step |
+| `make datasheet` | the datasheet's curves at the five locked corners, then every plot from the last sign-off and two-tone runs | Datasheet |
 
 ## Drawn core
 
@@ -130,18 +139,18 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | cells/bias_dac_sch.py | generator of bias_dac.sch from its device table, which writes the schematic that is committed |
 | spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
 | layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, and the plot script |
-| benches/ | ngspice decks for function, sparam, sparam_package, noise, power and trim, the bias_dac block decks, the pin drivers and the S-parameter post script |
-| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check |
-| kowtrim/ | Python measurement code |
+| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, two_tone and curves, the model and trim command benches, the bias_dac block decks, the bank parasitics bench, the pin drivers and the post scripts |
+| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, bank parasitics, datasheet curves |
+| kowtrim/ | Python code: S-parameter measurements, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`) and the bank law with its generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests, their Touchstone cases and the planted faults |
-| doc/ | the design review table, the drawn core, the crossings and notes on each design failure |
+| tests/ | pytest tests, their Touchstone and sweep cases and the planted faults |
+| doc/ | the datasheet and its plots with their script, the behavioural model, the design review table, the drawn core, the crossings and notes on each design failure |
 
 ## Status
 
-The core is drawn, passes DRC and LVS, and every row of the specification that has a bench is met on the extracted
-core at the five locked corners. The trim bench searches the codes in ngspice and stands in for the Python trim
-procedure. The behavioural model, the trim procedure, the datasheet and the planted fault on Rq are not built yet.
-signoff/pending lists each open item with its reason.
+The core is drawn, passes DRC and LVS, and every row of the specification is met on the extracted core at the five
+locked corners, IIP3 and the model's agreement among them. Both configurations end SIGNOFF PASS, and both planted
+faults of the circuit (the CTRIM bit reversal and Rq ten times too large) and the layout fault are caught. The
+stretch goal for IIP3 is missed. signoff/pending keeps one open item, the uneven steps of the capacitor bank.
 
 No package named in the plan was missing from the registries, so no substitute is used.
