@@ -53,13 +53,24 @@ def report(message):
     print(f"bank_parasitics: {message}", file=sys.stderr, flush=True)
 
 
-def ideal_resistors(netlist):
-    """Replace the bank's rhigh DC returns and gate feeds by resistors without parasitics."""
+def ideal_returns(netlist):
+    """Replace the bank's rhigh DC returns by resistors without parasitics."""
     netlist, returns = re.subn(r"^XRR(\d) (\S+) (\S+) VSS rhigh .*$", r"RRR\1 \2 \3 50k", netlist, flags=re.M)
-    netlist, feeds = re.subn(r"^XRG(\d) (\S+) (\S+) VSS rhigh .*$", r"RRG\1 \2 \3 100k", netlist, flags=re.M)
-    if (returns, feeds) != (4, 4):
-        raise RuntimeError(f"found {returns} DC returns and {feeds} gate feeds in the bank, where 4 of each were expected")
+    if returns != 4:
+        raise RuntimeError(f"found {returns} DC returns in the bank, where 4 were expected")
     return netlist
+
+
+def ideal_feeds(netlist):
+    """Replace the bank's rhigh gate feeds by resistors without parasitics."""
+    netlist, feeds = re.subn(r"^XRG(\d) (\S+) (\S+) VSS rhigh .*$", r"RRG\1 \2 \3 100k", netlist, flags=re.M)
+    if feeds != 4:
+        raise RuntimeError(f"found {feeds} gate feeds in the bank, where 4 were expected")
+    return netlist
+
+
+def ideal_resistors(netlist):
+    return ideal_feeds(ideal_returns(netlist))
 
 
 def small_drains(netlist):
@@ -98,9 +109,11 @@ def main():
         if "XSW3" not in netlist:
             raise RuntimeError("the netlist holds no schematic of cap_bank; run this bench with --schematic")
 
-        # Sweep the bank as drawn, without resistor parasitics, and without switch junctions too
+        # Sweep the bank as drawn, without each kind of resistor parasitic, and without switch junctions too
         variants = {
             "schematic": netlist,
+            "ideal_returns": ideal_returns(netlist),
+            "ideal_feeds": ideal_feeds(netlist),
             "ideal_resistors": ideal_resistors(netlist),
             "small_drains": small_drains(ideal_resistors(netlist)),
         }

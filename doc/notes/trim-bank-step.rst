@@ -64,43 +64,56 @@ of 13.9 and 11.7 MHz. These two diagnostic sweeps ran in ngspice on 24 December 
 their decks were not kept.
 
 `make bank-parasitics` repeats the schematic's case and finds the elements. Its bench (benches/bank_parasitics.py)
-sweeps the resonance at codes 3, 4 and 6 to 12 on the schematic as it is, then with the bank's rhigh DC returns and
-gate feeds replaced by plain resistors, and then also with the switches' drain junctions made negligible. Its run of
-24 December 2026 at 04:00 UTC at tt_1v20_27c gave these steps of the resonance.
+sweeps the resonance at codes 3, 4 and 6 to 12 on the schematic as it is, then with the bank's rhigh DC returns,
+its rhigh gate feeds or both replaced by plain resistors, and then also with the switches' drain junctions made
+negligible. Its run of 24 December 2026 at 05:15 UTC at tt_1v20_27c gave these steps of the resonance.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Schematic
-     - Plain resistors
-     - Plain resistors, small drains
+     - Plain returns
+     - Plain gate feeds
+     - Both plain
+     - Both plain, small drains
    * - 3 to 4
      - 12.4 MHz
+     - 13.9 MHz
+     - 14.2 MHz
      - 15.7 MHz
      - 17.6 MHz
    * - 6 to 7
      - 15.7 MHz
+     - 15.1 MHz
+     - 14.6 MHz
      - 13.9 MHz
      - 13.3 MHz
    * - 7 to 8
      - 4.9 MHz
+     - 6.9 MHz
+     - 7.7 MHz
      - 9.8 MHz
      - 11.1 MHz
    * - 8 to 9
      - 13.5 MHz
+     - 12.8 MHz
+     - 12.3 MHz
      - 11.7 MHz
      - 11.0 MHz
    * - 11 to 12
      - 4.7 MHz
+     - 5.6 MHz
+     - 6.0 MHz
      - 6.9 MHz
      - 8.0 MHz
 
 Every bit has the same 50 kohm DC return and 100 kohm gate feed, so the parasitic capacitance of those resistors
 loads the bit node of the LSB as much as that of the MSB. The switches of the upper bits have several fingers that
 share their drain diffusions, so their bit nodes carry less junction capacitance for each unit than the LSB's single
-finger does. Each bit's parasitics are then not in proportion to its weight, and with both removed the MSB step
-lies between its neighbours. The step from 11 to 12 stays somewhat short, so a smaller part of the cause is still
+finger does. Each bit's parasitics are then not in proportion to its weight. The returns and the gate feeds
+shorten the MSB step by about as much each, and with both and the drain junctions removed the MSB step lies between
+its neighbours. The step from 11 to 12 stays somewhat short, so a smaller part of the cause is still
 not found.
 
 Fix

@@ -84,7 +84,9 @@ runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 r
 core, and the CTRIM and Rq faults). In the sign-off run named above, one trim sample on the extracted core took a
 median of 50 s of ngspice time, one model run 143 s and one S-parameter run 17 s, with eight runs at once on a
 machine with 8 cores. `make signoff` took 18.0 minutes of wall time for both configurations, of which the planted
-faults took 6.5 minutes.
+faults took 6.5 minutes. A clean-clone run of .ci/run with an empty HOME, on commit de7383d on the same machine,
+ended on 24 December 2026 at 05:10 UTC after 19.0 minutes in all, of which `make test` took 1133 s. It gave SIGNOFF
+PASS on both configurations, with every figure equal to that of the run named above.
 
 These targets run outside CI, each into its own folder under build/:
 
