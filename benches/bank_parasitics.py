@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = (3, 4, 6, 7, 8, 9, 11, 12)
-STEPS = ((3, 4), (6, 7), (7, 8), (8, 9), (11, 12))
+CODES = tuple(range(16))
+STEPS = tuple((code, code + 1) for code in range(15))
 RESULT = re.compile(r"^code (\d+) f_res_mhz = (\S+)\s*$", re.MULTILINE)
 
 DECK = """\
@@ -38,7 +38,7 @@ foreach code {codes}
   alterparam ctrim=$code
   reset
   op
-  ac lin 401 1.6e9 2.8e9
+  ac lin 601 1.6e9 3.0e9
   let reactance = imag(v(rfin)/(-vsrc#branch))
   meas ac f_res when reactance=0 rise=1
   let f_res_mhz = f_res/1e6
@@ -71,6 +71,33 @@ def ideal_feeds(netlist):
 
 def ideal_resistors(netlist):
     return ideal_feeds(ideal_returns(netlist))
+
+
+def scaled_resistors(netlist):
+    """Widen each bit's DC return and gate feed with its weight, which scales their parasitics with it."""
+    count = 0
+    for bit in range(4):
+        for name in ("RR", "RG"):
+            netlist, found = re.subn(
+                rf"^(X{name}{bit} \S+ \S+ VSS rhigh) w=0.5e-6", rf"\g<1> w={0.5 * 2**bit}e-6", netlist, flags=re.M
+            )
+            count += found
+    if count != 8:
+        raise RuntimeError(f"found {count} of the bank's 8 resistors at 0.5 um")
+    return netlist
+
+
+def split_fingers(netlist):
+    """Give each bit's switch twice the fingers at half the width, so that every drain is shared by two fingers."""
+    count = 0
+    for bit in range(4):
+        netlist, found = re.subn(
+            rf"^(XSW{bit} .* sg13_lv_nmos w=\S+ l=\S+) ng=\d+", rf"\g<1> ng={2 ** (bit + 1)}", netlist, flags=re.M
+        )
+        count += found
+    if count != 4:
+        raise RuntimeError(f"found {count} bank switches, where 4 were expected")
+    return netlist
 
 
 def small_drains(netlist):
@@ -109,13 +136,15 @@ def main():
         if "XSW3" not in netlist:
             raise RuntimeError("the netlist holds no schematic of cap_bank; run this bench with --schematic")
 
-        # Sweep the bank as drawn, without each kind of resistor parasitic, and without switch junctions too
+        # Sweep the bank as drawn, without each kind of parasitic, and with the two candidate fixes
         variants = {
             "schematic": netlist,
             "ideal_returns": ideal_returns(netlist),
             "ideal_feeds": ideal_feeds(netlist),
             "ideal_resistors": ideal_resistors(netlist),
             "small_drains": small_drains(ideal_resistors(netlist)),
+            "scaled_resistors": scaled_resistors(netlist),
+            "scaled_split": split_fingers(scaled_resistors(netlist)),
         }
         results = {variant: run(folder, header, variant, text) for variant, text in variants.items()}
     except (KeyError, OSError, RuntimeError) as error:

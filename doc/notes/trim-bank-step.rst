@@ -66,7 +66,7 @@ their decks were not kept.
 `make bank-parasitics` repeats the schematic's case and finds the elements. Its bench (benches/bank_parasitics.py)
 sweeps the resonance at codes 3, 4 and 6 to 12 on the schematic as it is, then with the bank's rhigh DC returns,
 its rhigh gate feeds or both replaced by plain resistors, and then also with the switches' drain junctions made
-negligible. Its run of 24 December 2026 at 05:15 UTC at tt_1v20_27c gave these steps of the resonance.
+negligible. Its run of 24 December 2026 at 05:17 UTC at tt_1v20_27c gave these steps of the resonance.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,39 @@ finger does. Each bit's parasitics are then not in proportion to its weight. The
 shorten the MSB step by about as much each, and with both and the drain junctions removed the MSB step lies between
 its neighbours. The step from 11 to 12 stays somewhat short, so a smaller part of the cause is still
 not found.
+
+The same run tries two changes that keep every element. Widening each bit's return and gate feed by its weight
+(0.5 um for the LSB to 4 um for the MSB, at the same lengths) scales their capacitance with the bit. Splitting each
+switch into twice the fingers at half the width makes every drain diffusion shared by two fingers, so the junction
+scales too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Schematic
+     - Widened resistors
+     - Widened resistors, split fingers
+   * - 3 to 4
+     - 12.4 MHz
+     - 15.5 MHz
+     - 16.9 MHz
+   * - 7 to 8
+     - 4.9 MHz
+     - 9.2 MHz
+     - 10.1 MHz
+   * - 11 to 12
+     - 4.7 MHz
+     - 7.1 MHz
+     - 7.9 MHz
+
+The widened resistors were then drawn in layout/cap_bank.tcl as a trial, which passed DRC and LVS in
+`signoff run signoff/lna_core.toml`. On that extracted core at tt_1v20_27c, in runs of the curves, sparam and
+noise benches on 24 December 2026 between 05:18 and 05:23 UTC, the step from 7 to 8 became +1.8 MHz, so the bank
+was monotonic, but the larger resistors moved the resonance at the reset codes from 1792 MHz to 1761 MHz, S11 at
+the reset codes from -33.8 dB to -24.8 dB, S21 from 16.07 dB to 15.85 dB and the noise figure from 2.21 dB to
+2.35 dB. The trial was not kept. A bank of unit cells, each with its own single-finger switch, return and gate
+feed, with C0 or Lg set again for the resonance, is the fix that remains.
 
 Fix
 ---
