@@ -479,8 +479,8 @@ Two tones
 
    Output power of one tone and of its third-order product against the input power of each tone, from the
    behavioural model at tt_1v20_27c, with the transistors' tones and products at -30 dBm a tone (left), and the
-   transistors' output spectrum over one 200 ns beat (right), from the two-tone run of make two-tone of 24 December
-   2026 in build/two_tone.
+   transistors' output spectrum over one 200 ns beat (right), from the two-tone run of make two-tone that ended on
+   24 December 2026 at 03:51 UTC, in build/two_tone.
 
 Behavioural model
 -----------------
@@ -529,7 +529,8 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core lna_core, 433.8 by 263.2 um, drawn by the Magic Tcl scripts under layout/.
+   The drawn core lna_core, 433.8 by 263.2 um in the run of make layout of 24 December 2026 within make signoff,
+   drawn by the Magic Tcl scripts under layout/.
 
 The core holds both stages, the capacitor bank as a common-centroid array of MIM units with dummies on its edge,
 the bias DAC with its interdigitated units and the supply decoupling. Lg, Ls and Lload are outside it. The

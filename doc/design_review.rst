@@ -51,8 +51,8 @@ Every finding now has its cover.
      - Rb3 tied to VDD moves the model's IIP3 by only 1 to 2 dB and would not fail iip3.
      - serious
      - The model's planted fault is Rq drawn ten times too large.
-     - Planted fault rq_ten_times against row iip3. In a copy with the patch applied, the model bench gave 27.55 dB
-       of S21 (16.07 dB without it) and an IIP3 of -17.2 dBm at tt_1v20_27c.
+     - Planted fault rq_ten_times against row iip3. The sign-off run of 24 December 2026 that ended at 04:36 UTC
+       caught it with a model IIP3 of -16.0 to -18.8 dBm over the five corners.
    * - R7
      - With a -30 dBm tone the supply current carries about ±7% of ripple, so a 5% start-up band never holds.
      - serious

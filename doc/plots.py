@@ -19,6 +19,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kowtrim import sparam  # noqa: E402
+from kowtrim.tables import read_table  # noqa: E402
 
 CODES = (0, 8, 15)
 RESET_CODE = 8
@@ -113,37 +114,16 @@ def read_networks(folder, bench, corner):
     return networks
 
 
-def read_table(path, names):
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{path}: cannot read it ({error})") from error
-    lines = [line.split() for line in lines if line.strip()]
-    if not lines or lines[0] != list(names):
-        raise PlotError(f"{path}: the first line should name the columns {' '.join(names)}")
-
-    # Read each row as numbers
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path}: row {number}: {len(fields)} numbers where {len(names)} were expected")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}: row {number}: '{' '.join(fields)}' is not a row of numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise PlotError(f"{path}: row {number}: '{' '.join(fields)}' holds a number that is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise PlotError(f"{path}: {len(rows)} rows, too few for a curve")
-    report(f"read {path}: {len(rows)} rows")
-    return np.array(rows)
+def read_curve_table(path, names):
+    table = read_table(path, names)
+    if len(table) < 2:
+        raise PlotError(f"{path}: {len(table)} rows, too few for a curve")
+    report(f"read {path}: {len(table)} rows")
+    return table
 
 
 def read_code_curve(path, names):
-    table = read_table(path, names)
+    table = read_curve_table(path, names)
     codes = tuple(int(code) for code in table[:, 0])
     if codes != TRIM_CODES or not np.array_equal(table[:, 0], np.arange(len(TRIM_CODES))):
         raise PlotError(f"{path}: the codes run {codes}, where every code 0 to 15 was expected once and in order")
@@ -153,7 +133,7 @@ def read_code_curve(path, names):
 
 
 def read_noise_curve(path):
-    table = read_table(path, ("frequency", "nf"))
+    table = read_curve_table(path, ("frequency", "nf"))
     if not np.all(np.diff(table[:, 0]) > 0):
         raise PlotError(f"{path}: the frequencies do not rise")
     return table[:, 0], table[:, 1]

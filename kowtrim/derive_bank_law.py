@@ -10,6 +10,7 @@ import numpy as np
 import skrf
 
 from kowtrim import sparam, trim
+from kowtrim.tables import TableError, read_table
 
 CORNER = "tt_1v20_27c"
 CODES = tuple(range(trim.FIRST_CODE, trim.LAST_CODE + 1))
@@ -40,31 +41,6 @@ def corner_folder(run, corner):
     if not folder.is_dir():
         raise LawError(f"{folder}: no such folder, so {run} holds no curves run at {corner}")
     return folder
-
-
-def read_table(path, header):
-    """The rows of a table that ngspice wrote, as an array, once its header and every number are checked."""
-    if not path.is_file():
-        raise LawError(f"{path}: no such file")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines or lines[0][1] != header:
-        raise LawError(f"{path}: the first line does not read '{' '.join(header)}'")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise LawError(f"{path}: line {number}: {len(fields)} fields where the table has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise LawError(f"{path}: line {number}: '{' '.join(fields)}' does not hold numbers only") from None
-        if not all(math.isfinite(value) for value in row):
-            raise LawError(f"{path}: line {number}: '{' '.join(fields)}' is not finite")
-        rows.append(row)
-    if not rows:
-        raise LawError(f"{path}: no rows")
-    return np.array(rows)
 
 
 def impedance_network(path):
@@ -239,7 +215,7 @@ def main(argv=None):
             write_law(arguments.run, arguments.output)
             return 0
         return 0 if check_runs(arguments.run, arguments.corner) else 1
-    except (OSError, LawError, trim.TrimError, sparam.ResonanceError) as error:
+    except (OSError, LawError, TableError, trim.TrimError, sparam.ResonanceError) as error:
         print(f"bank_law: error: {error}", file=sys.stderr)
         return 1
 

@@ -143,7 +143,7 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, and the plot script |
 | benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, two_tone and curves, the model and trim command benches, the bias_dac block decks, the bank parasitics bench, the pin drivers and the post scripts |
 | sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, bank parasitics, datasheet curves |
-| kowtrim/ | Python code: S-parameter measurements, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`) and the bank law with its generator |
+| kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`) and the bank law with its generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their Touchstone and sweep cases and the planted faults |
 | doc/ | the datasheet and its plots with their script, the behavioural model, the design review table, the drawn core, the crossings and notes on each design failure |
