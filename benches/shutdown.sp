@@ -31,7 +31,9 @@ reset
 
 * average the current into the VDD pin after the start
 * Step at 10 ns, because nothing moves with EN low and at a 1 ns step the nanoamperes through vsense fall to
-* ngspice's convergence floor, where the step collapses (at 113 ns at tt_1v20_27c).
+* ngspice's convergence floor, where the step collapses (at 113 ns at tt_1v20_27c). Integrate at first order
+* for the same reason: the second-order step collapsed at 10.2 ns at ff_1v32_m40c on the unit-cell bank.
+option maxord=1
 tran 10n 1u 0 10n
 let idd = vsense#branch*1e6
 meas tran idd_shutdown avg idd from=900n to=1u

@@ -140,15 +140,15 @@ place_block supply_decap $decap_x 0
 # Join the bank to M1 through G, on metal3 into the stage's metal2 spine
 if {[present cap_bank]} {
     lassign [pin cap_bank G] x1 g_y
-    rect m3 $x1 [expr {$g_y - 1.5}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.5}]
-    stack [expr {$stage1_x + 0.1}] [expr {$g_y - 1.4}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.4}] via2
+    rect m6 [expr {$x1 - 1.0}] [expr {$g_y - 1.5}] [expr {$stage1_x + 2.3}] [expr {$g_y + 1.5}]
+    stack [expr {$stage1_x + 0.1}] [expr {$g_y - 1.4}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.4}] via2 via3 via4 via5
 }
 
 # Run LNA_IN to the left edge
 set input_y [expr {$bank_y + 14.57}]
 if {[present cap_bank]} {set input_y [lindex [pin cap_bank LNA_IN] 1]}
-rect m3 0 [expr {$input_y - 0.75}] [expr {$bank_x + 0.5}] [expr {$input_y + 0.75}]
-port_label LNA_IN 14 metal3 0 [expr {$input_y - 0.75}] 0.5 [expr {$input_y + 0.75}]
+rect m7 0 [expr {$input_y - 1.5}] [expr {$bank_x + 1.0}] [expr {$input_y + 1.5}]
+port_label LNA_IN 14 metal7 0 [expr {$input_y - 1.5}] 1.0 [expr {$input_y + 1.5}]
 
 # Join the stages through TANK on TopMetal1
 lassign [pin lna_stage1 TANK] x1 tank_y
