@@ -12,7 +12,7 @@ sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kowtrim import sparam  # noqa: E402
+from kowtrim import sparam, trim  # noqa: E402
 
 RESET_CODE = 8
 TARGET_IDD = 13.3e-3
@@ -204,13 +204,14 @@ class Sample:
 
 # Trim procedure
 
-def trim_step(*arguments):
+def trim_step(*arguments, may_ask=False):
     """Run one step of python3 -m kowtrim.trim and return its figures."""
     command = [sys.executable, "-m", "kowtrim.trim", *map(str, arguments)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     for line in done.stderr.splitlines():
         report(f"  {line}")
-    if done.returncode != 0:
+    asked = may_ask and done.returncode == trim.ASKS_FOR_A_CODE
+    if done.returncode != 0 and not asked:
         raise BenchError(f"the {arguments[0]} step exited with {done.returncode}")
 
     figures = {}
@@ -230,6 +231,21 @@ def whole_code(figures, name):
     if value is None or value != round(value):
         raise BenchError(f"the trim step gave {name} = {value}")
     return int(value)
+
+
+def trim_match(sample, itrim, files):
+    """Run the match step on the files {CTRIM: path}, and measure a third code when two files leave it open."""
+    arguments = ["match", "--itrim", itrim]
+    for code, path in files.items():
+        arguments += ["--s2p", f"{code}={path}"]
+    match = trim_step(*arguments, may_ask=len(files) == 2)
+    if "measure_ctrim" not in match:
+        return match
+
+    # Measure the code that the step asks for and run it again on all three files
+    third = whole_code(match, "measure_ctrim")
+    report(f"match step asks for CTRIM {third} as well")
+    return trim_match(sample, itrim, {**files, third: sample.tester_file(third, itrim)})
 
 
 # Bench
@@ -269,8 +285,7 @@ def trim_sample(sample):
     other_file = sample.tester_file(other, itrim)
 
     # Trim the capacitor code at the trimmed bias
-    files = ["--s2p", f"{RESET_CODE}={reset_file}", "--s2p", f"{other}={other_file}"]
-    match = trim_step("match", "--itrim", itrim, *files)
+    match = trim_match(sample, itrim, {RESET_CODE: reset_file, other: other_file})
     ctrim = whole_code(match, "ctrim_code")
     saturated = whole_code(match, "saturated")
     report(f"match step: CTRIM {ctrim}, predicted {match.get('f_res_mhz', math.nan):.1f} MHz, saturated {saturated}")

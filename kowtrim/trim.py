@@ -4,43 +4,77 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from kowtrim import sparam
-from kowtrim.bank_law import DEPARTURE
 
 FIRST_CODE = 0
 LAST_CODE = 15
 TARGET_IDD = 13.3e-3
 TARGET_FREQUENCY = 1.8e9
 
-# Both the bias DAC and the capacitor bank hold twelve fixed units beside those that the code switches in.
-FIXED_UNITS = 12
-
 # The supply current moves by about 4.5% of its reset-code value a code, less than the DAC's 5%, because M1 and M3
-# follow their replicas only in part. One point therefore takes Idd proportional to 14.2 + code.
+# follow their replicas only in part. One point therefore takes Idd proportional to 14.2 + code. On a chip whose law
+# is proportional to another offset, from 10 to 19, one point picks one code off outside 12 to 16 and a second point
+# at that code finds the nearest code.
 SUPPLY_OFFSET = 14.2
+
+# Constants of the bank's drawn unit cell, in units of one cell's MIM, from the cell's extracted capacitances. The
+# values here are the plan's provisional ones. An off cell leaves its unit in series with its bit node, which sits
+# on about 6 fF to VSS and on the smaller off capacitance of its switch to LNA_IN, so seen from G it adds a small
+# coupling to LNA_IN and a shunt to VSS.
+FIXED_UNITS = 12
+OFF_COUPLING = 0.01
+OFF_SHUNT = 0.055
+
+# Two files fix the unit and the gate but not the off cells' shunt, which the match step takes as known within half
+# its value either way. When the code chosen moves within that spread, the step asks for a third file.
+SHUNT_SPREAD = 0.5
+
+# Exit status of a match step that asks for a third file
+ASKS_FOR_A_CODE = 3
 
 # Fit the series RLC within 4% of the resonance, on at least five points
 FIT_SPAN = 0.04
 FIT_POINTS = 5
 
-CODE_LINE = re.compile(r"CTRIM\s+(\S+)\s+ITRIM\s+(\S+)", re.IGNORECASE)
+# Fields of the tester's code line, as '! CTRIM c ITRIM i', and whether the line must hold each
+CODE_FIELDS = {"CTRIM": True, "ITRIM": True}
+CODE_LINE_FORM = "! CTRIM c ITRIM i"
+
+# Each code as the command line gives it
+GIVEN_AS = {"CTRIM": "it was given as code {}", "ITRIM": "--itrim is {}"}
 
 
 class TrimError(ValueError):
     """An input that the trim procedure refuses."""
 
 
-# The drawn bank does not add one equal unit a code. Its MSB adds about as much as the three lower bits, so the
-# match step takes the effective units of each code from the law that kowtrim.derive_bank_law writes.
-def bank_units(code):
-    """Effective units of the bank, B(c) = 12 + c + d(c), with the departure of the end code held past either end."""
-    departure = DEPARTURE[min(max(code, FIRST_CODE), LAST_CODE)]
-    return FIXED_UNITS + code + departure
+@dataclass(frozen=True)
+class BankLaw:
+    """The bank seen from G: fixed units and on cells in series, off cells as a coupling and a shunt."""
+
+    fixed: float = FIXED_UNITS
+    coupling: float = OFF_COUPLING
+    shunt: float = OFF_SHUNT
+
+    # Count codes past either end as on cells added or taken away, so that a target past either end shows as
+    # saturation even where the last steps are short
+    def off_cells(self, code):
+        return LAST_CODE - min(max(code, FIRST_CODE), LAST_CODE)
+
+    def series_units(self, code):
+        return self.fixed + code + self.coupling * self.off_cells(code)
+
+    def shunt_units(self, code):
+        return self.shunt * self.off_cells(code)
+
+
+BANK = BankLaw()
 
 
 def nearest_code(predict, target):
@@ -120,10 +154,14 @@ class InputMatch:
     unit: float
     gate: float
     inductance: float
+    law: BankLaw = BANK
+    codes: tuple = ()
+    misfit: float = 0.0
 
     def capacitance(self, code):
-        bank = self.unit * bank_units(code)
-        return 1 / (1 / bank + 1 / self.gate)
+        series = self.unit * self.law.series_units(code)
+        shunt = self.unit * self.law.shunt_units(code)
+        return 1 / (1 / series + 1 / (self.gate + shunt))
 
     def resonance(self, code):
         return 1 / (2 * math.pi * math.sqrt(self.inductance * self.capacitance(code)))
@@ -135,6 +173,14 @@ class MatchTrim:
     saturated: bool
     resonance: float
     match: InputMatch
+    open_codes: tuple
+
+    @property
+    def code_to_measure(self):
+        """A code to measure as well when two files leave the choice open, or None."""
+        if len(self.match.codes) > 2 or len(self.open_codes) == 1:
+            return None
+        return next((code for code in self.open_codes if code not in self.match.codes), None)
 
 
 def fit_series_rlc(network, near=TARGET_FREQUENCY, span=FIT_SPAN):
@@ -161,7 +207,7 @@ def fit_series_rlc(network, near=TARGET_FREQUENCY, span=FIT_SPAN):
     return SeriesRLC(float(np.mean(impedance.real)), inductive / omega0, 1 / (capacitive * omega0))
 
 
-def separate_gate(fits):
+def separate_gate(fits, law=BANK):
     """Split the fitted capacitances {code: SeriesRLC} into the bank's unit and the gate's capacitance."""
     if len(fits) < 2:
         raise TrimError(f"{len(fits)} CTRIM codes, where the match step takes two or more")
@@ -169,30 +215,70 @@ def separate_gate(fits):
 
     # Refer every fit to the mean inductance, so that the model passes through each fitted resonance
     inductance = float(np.mean([fits[code].inductance for code in codes]))
-    elastances = [(2 * math.pi * fits[code].resonance) ** 2 * inductance for code in codes]
-
-    # Solve 1/C = 1/(U B(c)) + 1/Cg for 1/U and 1/Cg
-    columns = np.column_stack([[1 / bank_units(code) for code in codes], np.ones(len(codes))])
-    (inverse_unit, inverse_gate), *_ = np.linalg.lstsq(columns, elastances, rcond=None)
+    elastances = np.array([(2 * math.pi * fits[code].resonance) ** 2 * inductance for code in codes])
     resonances = ", ".join(f"{fits[code].resonance / 1e6:.1f} MHz at code {code}" for code in codes)
-    if inverse_unit <= 0:
+
+    # Check that the resonance falls at every measured step
+    if np.any(np.diff(elastances) >= 0):
         raise TrimError(f"the resonance does not fall as CTRIM rises ({resonances})")
-    if inverse_gate <= 0:
+
+    # Check the outer codes against the bank alone, whose elastance falls as 1/series
+    series = np.array([law.series_units(code) for code in codes])
+    if elastances[0] / elastances[-1] >= series[-1] / series[0]:
         raise TrimError(f"the resonances leave no room for a gate capacitance in series with the bank ({resonances})")
 
-    return InputMatch(1 / inverse_unit, 1 / inverse_gate, inductance)
+    # Start from the outer codes without the shunt, where 1/C = 1/(U series) + 1/Cg is linear in 1/U and 1/Cg
+    outer = [0, -1]
+    columns = np.column_stack([1 / series[outer], np.ones(2)])
+    inverse_unit, inverse_gate = np.linalg.solve(columns, elastances[outer])
+
+    # Fit U and Cg through their logarithms, which keeps both positive
+    def misfit(logarithms):
+        match = InputMatch(math.exp(logarithms[0]), math.exp(logarithms[1]), inductance, law)
+        return np.array([elastances[k] * match.capacitance(code) - 1 for k, code in enumerate(codes)])
+
+    start = [-math.log(inverse_unit), -math.log(inverse_gate)]
+    fitted = least_squares(misfit, start, method="lm", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    converged = fitted.success and np.all(np.isfinite(fitted.x))
+
+    # Check that two files are met exactly, since two codes fix U and Cg
+    if len(codes) == 2:
+        converged = converged and np.max(abs(fitted.fun)) < 1e-9
+    if not converged:
+        raise TrimError(f"the fit of the bank's unit and the gate does not converge ({resonances})")
+
+    # Keep the largest misfit in resonance
+    largest = float(np.max(abs(1 / np.sqrt(1 + fitted.fun) - 1)))
+    unit, gate = np.exp(fitted.x)
+    return InputMatch(float(unit), float(gate), inductance, law, tuple(codes), largest)
 
 
-def trim_match(fits, frequency=TARGET_FREQUENCY):
-    match = separate_gate(fits)
+def trim_match(fits, frequency=TARGET_FREQUENCY, law=BANK, spread=SHUNT_SPREAD):
+    """The nearest code, and the codes that the fit chooses with the off cells' shunt moved within its spread."""
+    match = separate_gate(fits, law)
     code, saturated = nearest_code(match.resonance, frequency)
-    return MatchTrim(code, saturated, match.resonance(code), match)
+
+    # Refit with the shunt at either end of its spread
+    open_codes = [code]
+    for scale in (1 - spread, 1 + spread):
+        shifted = separate_gate(fits, replace(law, shunt=law.shunt * scale))
+        other, _ = nearest_code(shifted.resonance, frequency)
+        if other not in open_codes:
+            open_codes.append(other)
+
+    return MatchTrim(code, saturated, match.resonance(code), match, tuple(open_codes))
 
 
 # Measured files
 
+@dataclass(frozen=True)
+class CodeLine:
+    number: int
+    codes: dict
+
+
 def code_line(path):
-    """The line number and the two codes of the file's '! CTRIM c ITRIM i' line."""
+    """The file's code line, '! CTRIM c ITRIM i', or None when it has none."""
     found = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if "!" not in line:
@@ -200,37 +286,55 @@ def code_line(path):
         comment = line.split("!", 1)[1].strip()
         if not comment.upper().startswith("CTRIM"):
             continue
-
-        # Read one code line
-        parsed = CODE_LINE.fullmatch(comment)
-        if not parsed:
-            raise TrimError(f"{path}: line {number}: '{line.strip()}' does not read '! CTRIM c ITRIM i'")
         if found:
-            raise TrimError(f"{path}: line {number}: a second code line (first on line {found[0]})")
-        try:
-            found = number, int(parsed[1]), int(parsed[2])
-        except ValueError:
-            raise TrimError(f"{path}: line {number}: '{line.strip()}' does not hold two whole codes") from None
-
-    if not found:
-        raise TrimError(f"{path}: no '! CTRIM c ITRIM i' line, so the codes it was measured at are unknown")
+            raise TrimError(f"{path}: line {number}: a second code line (first on line {found.number})")
+        found = CodeLine(number, read_code_fields(path, number, line.strip(), comment))
     return found
 
 
-def read_measurement(path, ctrim, itrim, near=TARGET_FREQUENCY):
-    """Read one tester file, check its codes against the arguments, and fit its input."""
+def read_code_fields(path, number, line, comment):
+    """The fields {name: code} of one code line, each a name and a whole code."""
+    words = comment.split()
+    names = [word.upper() for word in words[0::2]]
+    where = f"{path}: line {number}: '{line}'"
+    if len(words) % 2 or any(name not in CODE_FIELDS for name in names):
+        raise TrimError(f"{where} does not read '{CODE_LINE_FORM}'")
+
+    # Check each field once, and the fields that every line holds
+    codes = {}
+    for name, value in zip(names, words[1::2]):
+        if name in codes:
+            raise TrimError(f"{where} names {name} twice")
+        if not re.fullmatch(r"[+-]?\d+", value):
+            raise TrimError(f"{where} does not hold a whole code for {name}")
+        codes[name] = int(value)
+    missing = [name for name, required in CODE_FIELDS.items() if required and name not in codes]
+    if missing:
+        raise TrimError(f"{where} does not read '{CODE_LINE_FORM}'")
+    return codes
+
+
+@dataclass(frozen=True)
+class Measurement:
+    fit: SeriesRLC
+    line: CodeLine
+
+
+def read_measurement(path, codes, near=TARGET_FREQUENCY):
+    """Read one tester file, check the codes that it names against the arguments {name: code}, and fit its input."""
     path = Path(path)
     network = sparam.read_two_port(path)
     network.name = str(path)
 
     # Check the codes that the file names
-    number, named_ctrim, named_itrim = code_line(path)
-    if named_ctrim != ctrim:
-        raise TrimError(f"{path}: line {number}: the file names CTRIM {named_ctrim}, but it was given as code {ctrim}")
-    if named_itrim != itrim:
-        raise TrimError(f"{path}: line {number}: the file names ITRIM {named_itrim}, but --itrim is {itrim}")
+    line = code_line(path)
+    if line:
+        for name, named in line.codes.items():
+            if named != codes[name]:
+                given = GIVEN_AS[name].format(codes[name])
+                raise TrimError(f"{path}: line {line.number}: the file names {name} {named}, but {given}")
 
-    return fit_series_rlc(network, near=near)
+    return Measurement(fit_series_rlc(network, near=near), line)
 
 
 # Command line
@@ -294,6 +398,7 @@ def run_bias(parser, arguments):
     print(f"itrim_code = {result.code}")
     print(f"saturated = {int(result.saturated)}")
     print(f"idd_expected_ma = {result.expected_current * 1e3:.6g}")
+    return 0
 
 
 def run_match(parser, arguments):
@@ -304,7 +409,12 @@ def run_match(parser, arguments):
     # Fit every file
     fits = {}
     for ctrim, path in paths.items():
-        fit = read_measurement(path, ctrim, arguments.itrim, near=arguments.frequency)
+        codes = {"CTRIM": ctrim, "ITRIM": arguments.itrim}
+        measured = read_measurement(path, codes, near=arguments.frequency)
+        if not measured.line:
+            taken = " ".join(f"{name} {code}" for name, code in codes.items())
+            report(f"{path}: no code line, taking {taken} from the arguments")
+        fit = measured.fit
         report(
             f"{path}: CTRIM {ctrim}, R {fit.resistance:.2f} ohm, L {fit.inductance * 1e9:.3f} nH, "
             f"C {fit.capacitance * 1e12:.4f} pF, resonance {fit.resonance / 1e6:.2f} MHz"
@@ -312,10 +422,27 @@ def run_match(parser, arguments):
         fits[ctrim] = fit
 
     result = trim_match(fits, arguments.frequency)
-    report(f"bank unit {result.match.unit * 1e15:.2f} fF, gate {result.match.gate * 1e12:.4f} pF")
+    match = result.match
+    report(f"bank unit {match.unit * 1e15:.2f} fF, gate {match.gate * 1e12:.4f} pF")
+    if len(fits) > 2:
+        report(f"the law passes within {match.misfit:.3%} of the resonance of every file")
+
+    # Ask for a third file when the shunt's spread leaves the choice open
+    needed = result.code_to_measure
+    if needed is not None:
+        pair = " and ".join(str(code) for code in match.codes)
+        choices = " or ".join(str(code) for code in sorted(result.open_codes))
+        report(
+            f"the files at CTRIM {pair} leave CTRIM {choices} open, since two files cannot fix the off cells' shunt. "
+            f"Measure CTRIM {needed} as well and give all three files"
+        )
+        print(f"measure_ctrim = {needed}")
+        return ASKS_FOR_A_CODE
+
     print(f"ctrim_code = {result.code}")
     print(f"f_res_mhz = {result.resonance / 1e6:.6g}")
     print(f"saturated = {int(result.saturated)}")
+    return 0
 
 
 def build_parser():
@@ -327,7 +454,12 @@ def build_parser():
     bias.add_argument("--target", type=positive_argument, default=TARGET_IDD, metavar="AMPS")
     bias.set_defaults(run=run_bias, parser=bias)
 
-    match = steps.add_parser("match", help="CTRIM code from S-parameters at two or more codes")
+    match = steps.add_parser(
+        "match",
+        help="CTRIM code from S-parameters at two or more codes",
+        description=f"When two files leave the code open, the step prints measure_ctrim, the code of a third file to "
+        f"measure, and exits with status {ASKS_FOR_A_CODE}.",
+    )
     match.add_argument("--itrim", type=code_argument, required=True, metavar="CODE")
     match.add_argument("--s2p", action="append", required=True, type=file_point, metavar="CODE=FILE")
     match.add_argument("--frequency", type=positive_argument, default=TARGET_FREQUENCY, metavar="HZ")
@@ -339,11 +471,10 @@ def main(argv=None):
     top = build_parser()
     arguments = top.parse_args(argv)
     try:
-        arguments.run(arguments.parser, arguments)
+        return arguments.run(arguments.parser, arguments)
     except (OSError, TrimError, sparam.TouchstoneError, sparam.ResonanceError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from kowtrim.trim import bank_units  # noqa: E402
+from kowtrim.trim import FIRST_CODE, FIXED_UNITS, LAST_CODE, OFF_COUPLING, OFF_SHUNT  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 Z0 = 50.0
@@ -26,7 +26,7 @@ S22 = 0.2 * np.exp(-1j)
 
 @dataclass(frozen=True)
 class Chip:
-    """A series RLC input with the bank law and the gate in series, a lossy inductor, and a lossy pad in shunt."""
+    """A series RLC input with the bank and the gate in series, a lossy inductor, and a lossy pad in shunt."""
 
     name: str
     unit: float
@@ -34,19 +34,26 @@ class Chip:
     inductance: float
     itrim: int
     codes: tuple
+    coupling: float = OFF_COUPLING
+    shunt: float = OFF_SHUNT
     resistance: float = 50.0
     inductor_q: float = 10.0
     pad_capacitance: float = 0.15e-12
     pad_resistance: float = 5.0
 
+    def capacitance(self, code):
+        """The bank of unit cells in series with the gate, each off cell a coupling and a shunt at G."""
+        off_cells = LAST_CODE - min(max(code, FIRST_CODE), LAST_CODE)
+        series = self.unit * (FIXED_UNITS + code + self.coupling * off_cells)
+        shunt = self.unit * self.shunt * off_cells
+        return 1 / (1 / series + 1 / (self.gate + shunt))
+
     def input_impedance(self, frequency, code):
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-        bank = self.unit * bank_units(code)
-        series_capacitance = 1 / (1 / bank + 1 / self.gate)
         series = (
             self.resistance
             + omega * self.inductance / self.inductor_q
-            + 1j * (omega * self.inductance - 1 / (omega * series_capacitance))
+            + 1j * (omega * self.inductance - 1 / (omega * self.capacitance(code)))
         )
         pad = self.pad_resistance + 1 / (1j * omega * self.pad_capacitance)
         return series * pad / (series + pad)
@@ -55,16 +62,21 @@ class Chip:
         return f"trim_{self.name}_c{code}_i{self.itrim}.s2p"
 
 
-# The inductance of each chip puts 1.8 GHz near code 6, 11, 17 and -2. The msb chip has the unit and gate of the
-# extracted core and puts 1.8 GHz nearest code 6, where one equal unit a code would choose code 7.
+# The inductance of each chip puts 1.8 GHz near code 6, 11, 17, -2 and 2. Every gate lies above 6.2 units, below
+# which the bank's last step raises the resonance. The shunt chip holds the plan's unit cell, 6 fF from each bit
+# node to VSS and 1.1 fF across each off switch beside a unit of 110 fF, and needs a code where the off cells'
+# shunt moves the resonance most.
 CHIPS = {
     chip.name: chip
     for chip in (
-        Chip("typical", unit=110e-15, gate=0.55e-12, inductance=18.90e-9, itrim=8, codes=(4, 8, 12)),
-        Chip("high", unit=99e-15, gate=0.53e-12, inductance=19.01e-9, itrim=11, codes=(8, 12)),
-        Chip("beyond15", unit=100e-15, gate=0.57e-12, inductance=17.09e-9, itrim=13, codes=(8, 12)),
-        Chip("below0", unit=121e-15, gate=0.57e-12, inductance=21.14e-9, itrim=3, codes=(4, 8)),
-        Chip("msb", unit=150e-15, gate=0.86e-12, inductance=12.52e-9, itrim=8, codes=(4, 8)),
+        Chip("typical", unit=110e-15, gate=0.76e-12, inductance=14.18e-9, itrim=8, codes=(4, 8, 12)),
+        Chip("high", unit=99e-15, gate=0.74e-12, inductance=14.37e-9, itrim=11, codes=(8, 12)),
+        Chip("beyond15", unit=100e-15, gate=0.78e-12, inductance=13.36e-9, itrim=13, codes=(8, 12)),
+        Chip("below0", unit=121e-15, gate=0.80e-12, inductance=15.75e-9, itrim=3, codes=(4, 8)),
+        Chip(
+            "shunt", unit=110e-15, gate=0.72e-12, inductance=15.64e-9, itrim=8, codes=(2, 4, 8),
+            coupling=1.1 / 110, shunt=6 / 110,
+        ),
     )
 }
 
@@ -104,11 +116,15 @@ def cases():
             text = touchstone(rows(chip, code), ctrim=code, itrim=chip.itrim, title=f"synthetic chip {chip.name}")
             written[chip.file_name(code)] = text
 
-    # Spoil the typical chip's sweep at code 8
+    # Spoil the typical chip's sweeps
     good = rows(CHIPS["typical"], 8)
     written["trim_no_code_line.s2p"] = touchstone(good, code_line=False)
+    written["trim_no_code_line_c4.s2p"] = touchstone(rows(CHIPS["typical"], 4), code_line=False)
     written["trim_bad_code_line.s2p"] = touchstone(good).replace("! CTRIM 8 ITRIM 8", "! CTRIM eight ITRIM 8")
     written["trim_two_code_lines.s2p"] = touchstone(good).replace("# Hz", "! CTRIM 4 ITRIM 8\n# Hz")
+    written["trim_code_line_without_itrim.s2p"] = touchstone(good).replace("! CTRIM 8 ITRIM 8", "! CTRIM 8")
+    written["trim_code_line_unknown_field.s2p"] = touchstone(good).replace("ITRIM 8", "ITRIM 8 GAIN 3")
+    written["trim_code_line_field_twice.s2p"] = touchstone(good).replace("ITRIM 8", "ITRIM 8 ITRIM 8")
     written["trim_truncated.s2p"] = touchstone(good[:90] + [good[90][:60]])
     written["trim_not_a_number.s2p"] = touchstone(good[:40] + [good[40].replace("0e", "Oe", 1)] + good[41:])
 
