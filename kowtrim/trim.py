@@ -23,13 +23,14 @@ TARGET_FREQUENCY = 1.8e9
 # at that code finds the nearest code.
 SUPPLY_OFFSET = 14.2
 
-# Constants of the bank's drawn unit cell, in units of one cell's MIM, from the cell's extracted capacitances. The
-# values here are the plan's provisional ones. An off cell leaves its unit in series with its bit node, which sits
-# on about 6 fF to VSS and on the smaller off capacitance of its switch to LNA_IN, so seen from G it adds a small
-# coupling to LNA_IN and a shunt to VSS.
-FIXED_UNITS = 12
-OFF_COUPLING = 0.01
-OFF_SHUNT = 0.055
+# Constants of the bank's drawn unit cell, in units of one cell's MIM, from the extracted core at tt_1v20_27c. An off
+# cell's bit node sits on 6.5 fF to VSS (3.4 fF of wiring, 3.0 fF of its switch's drain and its return) and on 5.6 fF
+# to LNA_IN (4.9 fF of wiring under its plate, 0.7 fF across its switch), so seen from G it adds a coupling to LNA_IN
+# of 0.045 units and a shunt to VSS of 0.053 units. The 74 fF of wiring between G and LNA_IN adds 0.7 units to the
+# twelve of C0.
+FIXED_UNITS = 12.7
+OFF_COUPLING = 0.045
+OFF_SHUNT = 0.053
 
 # Two files fix the unit and the gate but not the off cells' shunt, which the match step takes as known within half
 # its value either way. When the code chosen moves within that spread, the step asks for a third file.
