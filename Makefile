@@ -67,9 +67,10 @@ trim64: setup netlist layout
 	signoff sim sweeps/trim64.toml trim --corner ss_1v08_m40c,ff_1v32_m40c --samples 64 --out build/trim64
 	cat build/trim64/spec/table.md
 
-# Run the signal path on the core extracted with wire resistance, outside CI
+# Run the signal path on the core extracted with wire resistance and solve its input nets, outside CI
 rc-check: setup netlist layout
 	signoff sim sweeps/rc.toml sparam noise --corner $(CORNERS) --samples 0 --out build/rc_check
+	$(PYTHON) layout/series_resistance.py build/rc_check/netlists/lna_core.spice
 	cat build/rc_check/spec/table.md
 
 # Sweep the bank's upper steps on the schematic with and without its resistor and switch parasitics, outside CI

@@ -6,7 +6,7 @@ scripts, places the blocks and wires them, and writes build/layout/lna_core.gds.
 layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
 a device from the kit's generator, port labels, saving a block). It draws no device itself. `make layout` runs it, and
 `make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
-The run of `make layout` on 24 December 2026 gave a core of 433.8 um by 263.2 um.
+The run of `make layout` on 24 December 2026 gave a core of 438.5 um by 263.2 um.
 
 .. image:: layout.png
 
@@ -15,9 +15,12 @@ Blocks
 
 lna_stage1
   M1 is one device of 64 fingers of 5 um at 0.13 um from the kit's generator, with its gate contacted in a row
-  above and a row below, both rows joined to the G spine. M2, of 32 fingers, sits beside it and the M1 drains join
-  the M2 sources on metal3. The M1 sources gather on metal3 and go down on metal4 to the SRC tab, where Ls connects.
-  Rq and Ct sit beside M2 and TANK leaves at the right edge on TopMetal1.
+  above and a row below. A metal3 strap runs over each gate row with a via2 cut at every finger, and the two straps
+  are joined at both ends of M1. The upper strap rises along its whole length through metal4 and metal5 to
+  TopMetal1, in via arrays at a pitch of four fingers, and G enters on TopMetal1 at the stage's left edge. The
+  metal2 spine joins Rb1 to the rows. M2, of 32 fingers, sits beside M1 and the M1 drains join the M2 sources on
+  metal3. The M1 sources gather on metal3 and go down on metal4 to the SRC tab, where Ls connects. The D1 and SRC
+  straps keep 0.6 um from G's straps. Rq and Ct sit beside M2 and TANK leaves at the right edge on TopMetal1.
 
 lna_stage2
   M3 has 30 fingers of 5 um. Cc2 takes TANK on its bottom plate, Cdc and Rd sit above M3, and RFOUT leaves at the
@@ -28,7 +31,9 @@ cap_bank
   units around it whose plates are shorted to VSS. Each unit faces a unit of its own bit through the centre, and
   the single LSB unit sits in the centre. Every bit line runs in the same channels beside the columns, so each bit
   sees the same kind of routing. The switches and their 100 kohm gate and 50 kohm return resistors sit in rows
-  below the array.
+  below the array. G leaves the middle row on TopMetal1, crosses the dummy column on TopMetal2, since the dummies'
+  TopMetal1 is VSS, and comes down through TopVia2 arrays to its port on TopMetal1 at the right edge. LNA_IN rises
+  from the metal2 input bus at the left edge through via arrays to its port on TopMetal2.
 
 bias_dac
   The DAC units, the PMOS mirror and the replicas MR1, MR2 and MR3 are rows of equal unit devices, interdigitated
@@ -45,11 +50,40 @@ supply_decap
 Placement and wiring
 --------------------
 
-The bank is at the left edge, so LNA_IN enters on the left and G runs straight into stage 1. The stages sit side
+The bank is at the left edge, so LNA_IN enters on the left on TopMetal2 and G runs straight into stage 1 on
+TopMetal1. The bank is placed with its G port level with stage 1's G entry. A bank whose G sits so high that its
+bottom edge would come within 8 um of the core's, where the trim pins leave, raises the stages instead, and the
+core grows to hold a bank that reaches above the stages. The stages sit side
 by side, aligned on TANK, so TANK stays short, and RFOUT leaves on the right edge, away from RFIN and LNA_IN. The
 bias DAC and the decoupling sit under the stages, with a channel between them for VB1, VB3, VDD and the stages'
 VSS. VDD and VSS are straps on TopMetal2 along the edges of the core. The trim pins, IREF and EN leave at the bottom
 edge.
+
+Input wiring
+------------
+
+The whole input current flows along LNA_IN and G, so both run on the top metals with via arrays at every change
+of layer. Magic gives one contact area one node, so the arrays along M1's gate rows are drawn as separate boxes,
+one a finger or one every four fingers, and meet their metals at each place and not at one point.
+
+The core expects the bank to give:
+
+- G: a TopMetal1 rectangle at the bank's right edge, 3 um tall and at least 1 um wide, labelled G on metal6, with
+  its centre in ::pin(cap_bank.G). The core continues it on TopMetal1, 3 um tall, across the 2 um gap into the
+  TopMetal1 entry of stage 1, which is 9.4 um tall.
+- LNA_IN: a TopMetal2 rectangle at the bank's left edge, at least 3 um tall and 1 um wide, labelled LNA_IN on
+  metal7, with its centre in ::pin(cap_bank.LNA_IN). The core continues it on TopMetal2 to its own LNA_IN port,
+  labelled on metal7 at the core's left edge.
+- CTRIM3 to CTRIM0 and VSS on metal3 at the bottom edge, and its size in ::size(cap_bank), as before. Banks up to
+  115 um tall were placed and passed DRC and LVS.
+- No TopMetal2 within 1 um of the right edge, since the core's VSS trunk runs 1 um right of it from the core's
+  bottom edge to the channel under the stages, and the VSS tie runs 3 um to 7 um below the bottom edge. TopMetal2
+  that is wider than 5 um and runs beside either of them for more than 50 um keeps 4 um inside the right edge or
+  2 um above the bottom edge (TM2.bR).
+
+layout/series_resistance.py solves the resistors of the netlist extracted with wire resistance for the series
+resistance of G, of LNA_IN and of each bank bit that the CTRIM code turns on, and prints what it assumes about
+where each net's current goes. `make rc-check` runs it on the netlist that its benches simulate.
 
 Checks left to signoff
 ----------------------

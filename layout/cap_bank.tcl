@@ -23,6 +23,8 @@ namespace eval cap_bank {
     variable channel 4.8              ;# three bit lines and the plate via stack left of each column
     variable row_gap 1.3              ;# TopMetal1 tops of neighbouring rows stay 2.9 um apart
     variable margin 1.0
+    variable port_margin 5.7          ;# G's TopMetal1 port right of the dummies, 1.64 um from theirs, two TopVia2 wide
+    variable exit_half 9.0            ;# G's way out spans the middle row and overlaps its neighbours' tops by 2 um
     variable bus_width 0.6
     variable input_bus_width 1.5      ;# LNA_IN carries the current of every switched bit
     variable bus_gap 0.5
@@ -103,7 +105,7 @@ proc cap_bank::draw {} {
     }
     set array_x $margin
     set array_y [expr {$bus_y + 0.5}]
-    set width [expr {$array_x + ($columns - 1) * $pitch_x + $plate_side + $margin}]
+    set width [expr {$array_x + ($columns - 1) * $pitch_x + $plate_side + $port_margin}]
     set height [expr {$array_y + ($rows - 1) * $pitch_y + $plate_side}]
     for {set c 0} {$c < $columns} {incr c} {set plate_x($c) [expr {$array_x + $c * $pitch_x}]}
     for {set r 0} {$r < $rows} {incr r} {set plate_y($r) [expr {$array_y + $r * $pitch_y}]}
@@ -163,20 +165,22 @@ proc cap_bank::draw {} {
     vias $vss_x1 $corner_y $vss_x2 [expr {$corner_y + 0.5}] via1 via2 via3 via4
     rect m1 $vss_x1 0 $vss_x2 [expr {$corner_y + 0.5}]
 
-    # Take G from the middle row out of the right edge
+    # Take G from the middle row over the dummy column on TopMetal2, since the dummies hold TopMetal1 on VSS,
+    # and down to its port on TopMetal1
+    # TopMetal2 stays 1 um inside the right edge, 2 um from the core's VSS trunk beside the bank.
     set last [expr {$columns - 1}]
     set middle [expr {$rows / 2}]
     set channel_x [expr {$plate_x($last) - $channel}]
     set g_y [expr {$plate_y($middle) + $plate_side / 2.0}]
-    rect m6 [expr {$plate_x([expr {$last - 1}]) + $plate_side - 1.7}] [expr {$g_y - 1.5}] \
-        [expr {$channel_x + 3.0}] [expr {$g_y + 1.5}]
-    rect m5 [expr {$channel_x + 0.8}] [expr {$g_y - 1.5}] [expr {$channel_x + 4.0}] [expr {$g_y + 1.5}]
-    # G carries the whole input current, so each via of its stack is an array of cuts: single cuts of about
-    # 20 ohm put 10 ohm in series with the gate, which the extraction with wire resistance showed as 0.8 dB of noise
-    vias [expr {$channel_x + 1.1}] [expr {$g_y - 1.0}] [expr {$channel_x + 2.1}] [expr {$g_y + 1.0}] via5
-    rect m4 [expr {$channel_x + 2.5}] [expr {$g_y - 1.5}] [expr {$channel_x + 3.9}] [expr {$g_y + 1.5}]
-    rect m3 [expr {$channel_x + 2.5}] [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}]
-    vias [expr {$channel_x + 2.6}] [expr {$g_y - 1.4}] [expr {$channel_x + 3.8}] [expr {$g_y + 1.4}] via3 via4
+    set g_low [expr {$g_y - $exit_half}]
+    set g_high [expr {$g_y + $exit_half}]
+    set plate_edge [expr {$channel_x - $top_inset}]
+    set port_x [expr {$plate_x($last) + $plate_side - $top_inset + 1.64}]
+    rect m6 [expr {$plate_edge - 1.0}] [expr {$g_y - 3.0}] $plate_edge [expr {$g_y + 3.0}]
+    vias $plate_edge $g_low [expr {$channel_x + 3.1}] $g_high via6
+    rect m7 $plate_edge $g_low [expr {$width - 1.0}] $g_high
+    rect m6 $port_x $g_low $width $g_high
+    vias $port_x $g_low [expr {$width - 1.0}] $g_high via6
 
     # Drop each unit's plate through a via stack and a stub across its channel
     for {set r 1} {$r < $rows - 1} {incr r} {
@@ -314,8 +318,13 @@ proc cap_bank::draw {} {
         set x1 [expr {$bit eq "in" ? 0 : [lindex $xs 0]}]
         rect m2 $x1 $bus_low($bit) [lindex $xs end] $bus_high($bit)
     }
-    rect m3 0 $bus_low(in) 1.0 $bus_high(in)
-    vias 0.1 [expr {$bus_low(in) + 0.1}] 0.9 [expr {$bus_high(in) - 0.1}] via2
+
+    # Raise LNA_IN at the left edge to its port on TopMetal2, through arrays beside the first return resistor
+    set input_low [expr {$bus_low(in) - 6.0}]
+    set input_high [expr {$bus_high(in) + 3.5}]
+    vias 0 $input_low 2.9 $input_high via2 via3 via4
+    stack 0.42 [expr {$input_low + 0.42}] 2.48 [expr {$input_high - 0.42}] via5
+    vias 0 $input_low 2.9 $input_high via6
 
     # Tie the guard rings to the dummies' VSS line
     # The switch ring's Metal1 runs 0.19 um from the gate contacts, so its line stays 0.16 um wide.
@@ -325,8 +334,9 @@ proc cap_bank::draw {} {
     vias $vss_x1 0 $vss_x2 0.5 via1 via2
 
     # Label the ports at the edges
-    port_label LNA_IN 1 metal3 0 $bus_low(in) 1.0 $bus_high(in) 0 [expr {($bus_low(in) + $bus_high(in)) / 2.0}]
-    port_label G 2 metal3 [expr {$width - 1.0}] [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}] $width $g_y
+    set input_y [expr {($input_low + $input_high) / 2.0}]
+    port_label LNA_IN 1 metal7 0 [expr {$input_y - 1.5}] 1.0 [expr {$input_y + 1.5}] 0 $input_y
+    port_label G 2 metal6 [expr {$width - 1.0}] [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}] $width $g_y
     set index 3
     foreach bit {3 2 1 0} {
         set x $gate_pin($bit)

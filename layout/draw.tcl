@@ -32,6 +32,17 @@ proc stack {x1 y1 x2 y2 args} {
     vias $x1 $y1 $x2 $y2 {*}$args
 }
 
+# Paint via boxes of a width at each pitch step, centred across x1 to x2
+# Magic gives one contact area one node, so a long strip of cuts would meet its metals at a single point.
+proc via_row {x1 y1 x2 y2 pitch width args} {
+    set count [expr {int(floor(($x2 - $x1 - $width) / $pitch + 1e-6)) + 1}]
+    set start [expr {($x1 + $x2 - ($count - 1) * $pitch) / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$start + $k * $pitch}]
+        vias [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 {*}$args
+    }
+}
+
 # Place a kit device with its lower left corner at x y and return its box
 proc place {instance x y generator args} {
     box_um $x $y $x $y

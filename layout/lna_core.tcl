@@ -126,8 +126,17 @@ if {[present cap_bank]} {
 } else {
     set bank_y [expr {$stage1_y - 40.0}]
 }
-if {$bank_y < 8.0} {error "lna_core: the bank would reach below the core"}
-set core_h [expr {max($stage1_y + $stage1_h, $stage2_y + $stage2_h) + $spacing + $strap}]
+
+# Raise the stages when a bank whose G sits high would reach below its trim pins' room
+set bank_floor 8.0
+if {$bank_y < $bank_floor} {
+    set lift [expr {$bank_floor - $bank_y}]
+    puts [format "lna_core: stages raised by %.2f um to keep G straight" $lift]
+    set stage1_y [expr {$stage1_y + $lift}]
+    set stage2_y [expr {$stage2_y + $lift}]
+    set bank_y $bank_floor
+}
+set core_h [expr {max($stage1_y + $stage1_h, $stage2_y + $stage2_h, $bank_y + $bank_h) + $spacing + $strap}]
 puts [format "lna_core: core %.2f x %.2f um" $core_w $core_h]
 
 # Place the blocks
@@ -137,18 +146,17 @@ place_block lna_stage2 $stage2_x $stage2_y
 place_block bias_dac $bias_x $bias_y
 place_block supply_decap $decap_x 0
 
-# Join the bank to M1 through G, on metal3 into the stage's metal2 spine
+# Join the bank to M1 through G on TopMetal1, from the bank's right edge into the stage's left column
 if {[present cap_bank]} {
     lassign [pin cap_bank G] x1 g_y
-    rect m3 $x1 [expr {$g_y - 1.5}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.5}]
-    stack [expr {$stage1_x + 0.1}] [expr {$g_y - 1.4}] [expr {$stage1_x + 1.9}] [expr {$g_y + 1.4}] via2
+    rect m6 [expr {$x1 - 1.0}] [expr {$g_y - 1.5}] [expr {$stage1_x + 1.0}] [expr {$g_y + 1.5}]
 }
 
-# Run LNA_IN to the left edge
+# Run LNA_IN to the left edge on TopMetal2
 set input_y [expr {$bank_y + 14.57}]
 if {[present cap_bank]} {set input_y [lindex [pin cap_bank LNA_IN] 1]}
-rect m3 0 [expr {$input_y - 0.75}] [expr {$bank_x + 0.5}] [expr {$input_y + 0.75}]
-port_label LNA_IN 14 metal3 0 [expr {$input_y - 0.75}] 0.5 [expr {$input_y + 0.75}]
+rect m7 0 [expr {$input_y - 1.5}] [expr {$bank_x + 1.0}] [expr {$input_y + 1.5}]
+port_label LNA_IN 14 metal7 0 [expr {$input_y - 1.5}] 0.5 [expr {$input_y + 1.5}]
 
 # Join the stages through TANK on TopMetal1
 lassign [pin lna_stage1 TANK] x1 tank_y

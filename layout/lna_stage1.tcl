@@ -78,9 +78,11 @@ set width [expr {$rq_x2 + 0.5}]
 set height [expr {max($ct_y2, $rq_y2) + $gap + $rail_height}]
 
 # Join the M1 drains to the M2 sources on metal3
+# The D1 and SRC straps keep 0.6 um from G's straps over the gate rows, since G's coupling to them adds to
+# the input capacitance, D1's times the Miller gain.
 set upper1 [expr {$m1_cy + 0.3}]
-set upper2 [expr {$m1_cy + 2.25}]
-set lower1 [expr {$m1_cy - 2.25}]
+set upper2 [expr {$m1_cy + 1.95}]
+set lower1 [expr {$m1_cy - 1.95}]
 set lower2 [expr {$m1_cy - 0.3}]
 rect m3 [expr {$m1_cx - $input_fingers * $finger_pitch / 2.0 - 0.1}] [expr {$upper1 - 0.05}] \
     [expr {$m2_cx + $cascode_fingers * $finger_pitch / 2.0 - $finger_pitch + 0.1}] [expr {$upper2 + 0.05}]
@@ -115,12 +117,48 @@ rect m6 [expr {$ct_x2 - 3.0}] $tank_top_y1 [expr {$tank_x + 2.6}] [expr {$ct_y1 
 
 # Join both gate rows of M1 to the G spine and to Rb1
 set rb_left [expr {$rb_cx - $rb_pad}]
+set row_x1 [expr {$m1_cx - $input_fingers * $finger_pitch / 2.0}]
+set row_x2 [expr {$m1_cx + $input_fingers * $finger_pitch / 2.0}]
 rect m2 0 [expr {$m1_cy - $gate_offset - 0.1}] $spine_width [expr {$rb_cy + 0.3}]
 foreach side {-1 1} {
     set y [expr {$m1_cy + $side * $gate_offset}]
-    rect m2 0 [expr {$y - 0.1}] [expr {$m1_cx - $input_fingers * $finger_pitch / 2.0}] [expr {$y + 0.1}]
+    rect m2 0 [expr {$y - 0.1}] $row_x1 [expr {$y + 0.1}]
 }
 rect m2 0 [expr {$rb_cy - 0.3}] [expr {$rb_left + 0.25}] [expr {$rb_cy + 0.3}]
+
+# Strap each gate row on metal3, a via2 cut on the row at every finger
+# The whole input current feeds these rows, so each layer change along them is a long array of cuts.
+set strap_low [expr {$m1_cy - $gate_offset - 0.5}]
+set strap_high [expr {$m1_cy + $gate_offset + 3.0}]
+set column_x2 [expr {$row_x2 + 3.0}]
+foreach side {-1 1} {
+    set y [expr {$m1_cy + $side * $gate_offset}]
+    via_row $row_x1 [expr {$y - 0.12}] $row_x2 [expr {$y + 0.12}] $finger_pitch 0.2 via2
+}
+rect m3 0 $strap_low $column_x2 [expr {$m1_cy - $gate_offset + 0.12}]
+rect m3 0 [expr {$m1_cy + $gate_offset - 0.12}] $column_x2 $strap_high
+
+# Join the straps at both ends, on metal3 to metal5 at the left and on metal4 over D1 at the right
+set column_x1 [expr {$row_x1 - 0.4}]
+vias 0 $strap_low $column_x1 $strap_high via3 via4
+vias 0.1 [expr {$m1_cy - $gate_offset + 0.2}] [expr {$spine_width - 0.1}] [expr {$rb_cy + 0.2}] via2
+vias [expr {$row_x2 + 0.5}] $strap_low $column_x2 [expr {$m1_cy - $gate_offset + 0.12}] via3
+vias [expr {$row_x2 + 0.5}] [expr {$m1_cy + $gate_offset - 0.12}] $column_x2 $strap_high via3
+rect m4 [expr {$row_x2 + 0.5}] $strap_low $column_x2 $strap_high
+
+# Raise the upper strap along its length to TopMetal1, which takes G in at the left edge
+# The left column's TopMetal1 stops 1.64 um above the VSS stack's in the corner.
+set entry_low [expr {$rail_height + 1.64}]
+set entry_high [expr {$m1_cy + 7.0}]
+set upper_low [expr {$m1_cy + $gate_offset + 0.2}]
+set segment [expr {4 * $finger_pitch}]
+rect m4 $column_x1 $upper_low $column_x2 $strap_high
+rect m5 0 $upper_low $column_x2 $strap_high
+rect m6 0 $upper_low $column_x2 $strap_high
+via_row $column_x1 $upper_low $column_x2 $strap_high $segment 1.46 via3 via4
+via_row $column_x1 [expr {$upper_low + 0.42}] [expr {$column_x2 - 0.42}] [expr {$strap_high - 0.42}] $segment 1.46 via5
+stack 0.42 [expr {$entry_low + 0.42}] [expr {$column_x1 - 0.42}] [expr {$entry_high - 0.42}] via5
+rect m6 0 $entry_low $column_x1 $entry_high
 
 # Take VB1 from Rb1 down to the bottom edge
 rect m2 [expr {$vb1_x - 0.3}] 0 [expr {$vb1_x + 0.3}] [expr {$rb_cy + 0.3}]
@@ -164,7 +202,7 @@ foreach x [list 1.5 [expr {$m2_cx - 2.0}]] {
 }
 
 # Label the ports at the edges
-block_label lna_stage1 G metal2 0 [expr {$m1_cy - 0.5}] $spine_width [expr {$m1_cy + 0.5}] 0 $m1_cy
+block_label lna_stage1 G metal6 0 $entry_low 1.0 $entry_high 0 [expr {($entry_low + $entry_high) / 2.0}]
 block_label lna_stage1 SRC metal4 [expr {$m1_cx - $src_half}] 0 [expr {$m1_cx + $src_half}] 1.0 $m1_cx 0
 block_label lna_stage1 TANK metal6 [expr {$width - 1.0}] $tank_top_y1 $width $tank_top_y2 $width [expr {($tank_top_y1 + $tank_top_y2) / 2.0}]
 block_label lna_stage1 VB1 metal2 [expr {$vb1_x - 0.3}] 0 [expr {$vb1_x + 0.3}] 1.0 $vb1_x 0

@@ -66,12 +66,82 @@ G leaves the bank through via stacks of 2.8 um by 1.2 um and joins a G spine of 
 a via2 array of the same height. This brings G's share to 4.9 ohm. With the bias repair as well, the run at
 tt_1v20_27c gives S11 of -20.1 dB and a noise figure of 2.87 dB.
 
+Top metals at the input
+~~~~~~~~~~~~~~~~~~~~~~~
+
+G now runs on TopMetal1 from the bank's right edge into stage 1, and LNA_IN on TopMetal2 from the core's left
+edge to the bank's port, with via arrays at every change of layer. In stage 1 a metal3 strap runs over each of
+M1's gate rows with a via2 cut at every finger, and the upper strap rises along its length to TopMetal1. The
+document Drawn core, section Input wiring, gives the drawing and what the core expects of the bank.
+
+layout/series_resistance.py solves each input net of the netlist that `signoff extract sweeps/rc.toml lna_core`
+wrote, at the reset code. It joins the bank's top plates and shares G's current equally among M1's 64 gates, and
+it shares LNA_IN's current among the C0 plates and bit 3's switch in proportion to their MIM area. It also solves
+the node of each bit that the code turns on, from its switch to its plates, and counts it at the input times the
+square of its share of the current, 40% for bit 3. On the drawing before this change it gives G 4.91 ohm, as
+the scratch script did. For LNA_IN the scratch script gave 5.0 ohm, the area shares give 5.53 ohm and joining
+every C0 plate and switch source gives 4.91 ohm, so the figure hangs on where the current is taken to go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - G
+     - LNA_IN
+     - Bit 3 at the input (20.49 ohm at 40%)
+     - Total
+   * - Before, metal3 and the via stacks above
+     - 4.91 ohm
+     - 5.53 ohm
+     - 3.28 ohm
+     - 13.73 ohm
+   * - Top metals
+     - 0.60 ohm
+     - 4.34 ohm
+     - 3.28 ohm
+     - 8.23 ohm
+
+`signoff sim sweeps/rc.toml sparam noise --corner tt_1v20_27c --samples 0` and the same benches of
+signoff/kowtrim_lna.toml on the capacitance-only netlist gave, on 24 December 2026:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing and netlist
+     - S11 at 1.8 GHz
+     - Input resonance
+     - Noise figure at 1.8 GHz
+   * - Before, with wire resistance
+     - -20.1 dB
+     - 1793 MHz
+     - 2.87 dB
+   * - Before, capacitance only
+     - -33.8 dB
+     - 1792 MHz
+     - 2.21 dB
+   * - Top metals, with wire resistance
+     - -21.4 dB
+     - 1752 MHz
+     - 2.74 dB
+   * - Top metals, capacitance only
+     - -23.5 dB
+     - 1755 MHz
+     - 2.25 dB
+
 Still open
 ~~~~~~~~~~
 
-About 10 ohm of wiring stays in series with the input, 5 ohm of it on LNA_IN, which runs on metal3 to the bank and
-along the bank's input bus. It costs about 0.65 dB of noise figure at tt_1v20_27c against the capacitance-only
-netlist, and 0.55 dB to 0.71 dB over the five corners. Every row of the sparam and noise benches still holds on the
-netlist with wire resistance at the five locked corners (`make rc-check`, in the document Drawn core). The
-function, power and trim benches were not run on it. The cure is to carry LNA_IN and G on TopMetal1 over the bank, whose sheet resistance is a fifth of metal3's,
-which means redrawing the bank's buses. It is not done in this issue.
+The noise figure with wire resistance is still 0.48 dB above the capacitance-only figure. What is left sits in
+the bank: LNA_IN's metal2 input bus and metal3 bit lines (4.34 ohm, about 0.6 ohm of it from the port to the
+first return resistor) and bit 3's node, whose metal2 bus and bit lines put 20.49 ohm between the switch and its
+plates. The bank of unit cells is to carry both on the top metals. A copy of the netlist with wire resistance,
+kept outside the repository, with every resistor of LNA_IN and of the bit nodes scaled to a hundredth, gave a
+noise figure of 2.29 dB at tt_1v20_27c, 0.04 dB above the capacitance-only figure, and S11 of -21.8 dB. Of G's
+0.60 ohm, about 0.2 ohm lies between the bank's plates and stage 1's TopMetal1, most of it in the TopVia2 arrays
+where G crosses the dummy column, which the present bank needs since its dummies hold TopMetal1 on VSS.
+
+G's new wiring adds 29 fF to the gate's wiring capacitance, from 114 fF to 143 fF, of which 18 fF is to VSS,
+4 fF to SRC and 5 fF to D1, which sees the Miller gain. It moves the input resonance at the reset code from
+1792 MHz to 1755 MHz on the capacitance-only netlist, and the reset S11 at typical from -33.8 dB to -23.5 dB. C0
+or Lg must be set again with the new bank so that the reset code lands near 1.8 GHz. The rows of the README come
+from the sign-off run before this change.

@@ -97,7 +97,7 @@ These targets run outside CI, each into its own folder under build/:
 | `make crossings` | the shortest bench of each block at the five crossings of the ranges | Crossings of the ranges |
 | `make bias-decks` | the bias_dac block decks at the five locked corners, on the schematic | the bias_dac notes |
 | `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | ITRIM range over 64 mismatch samples |
-| `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners | Drawn core, section Extraction |
+| `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners, and the series resistance of its input nets | Drawn core, sections Extraction and Input wiring |
 | `make two-tone` | the model bench beside a two-tone transient of the transistors, at the five locked corners | Behavioural model |
 | `make bank-parasitics` | the bank's upper steps on the schematic with and without its resistor and switch parasitics | Trim one code off next to the bank's MSB step |
 | `make datasheet` | the datasheet's curves at the five locked corners, then every plot from the last sign-off and two-tone runs | Datasheet |
@@ -140,7 +140,7 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | cells/ | leaf cells as xschem schematics: lna_stage1, cap_bank, bias_dac, lna_stage2, supply_decap |
 | cells/bias_dac_sch.py | generator of bias_dac.sch from its device table, which writes the schematic that is committed |
 | spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
-| layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, and the plot script |
+| layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, the plot script and the solver of the input nets' series resistance |
 | benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, two_tone and curves, the model and trim command benches, the bias_dac block decks, the bank parasitics bench, the pin drivers and the post scripts |
 | sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, bank parasitics, datasheet curves |
 | kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`) and the bank law with its generator |
