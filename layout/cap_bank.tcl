@@ -314,7 +314,7 @@ proc cap_bank::draw {} {
     # The plane faces G's top plates, which only adds to the bank's fixed part, and keeps LNA_IN's wiring off
     # VSS. It stays under 30 um wide so that it needs no slits.
     set plane_x1 [expr {$plate_x(1) - $channel + $landing_dx}]
-    set plane_x2 [expr {$plate_x([expr {$columns - 2}]) + 8.3}]
+    set plane_x2 [expr {$plate_x([expr {$columns - 2}]) - 0.7}]
     set plane_y1 [expr {$plate_y(1) + $landing_dy}]
     set plane_y2 [expr {$plate_y([expr {$rows - 2}]) + $landing_dy + $landing_side}]
     rect m7 $plane_x1 $plane_y1 $plane_x2 $plane_y2
@@ -330,18 +330,19 @@ proc cap_bank::draw {} {
         rect m1 $vss_x1 [expr {$y - 0.08}] [expr {$plate_x($last) - 0.5}] [expr {$y + 0.08}]
     }
 
-    # Take G from the middle row across the right dummies on TopMetal2, down to TopMetal1 at the edge
+    # Take G from the middle row's last top plate across the right dummies on TopMetal2, down to TopMetal1 at the
+    # edge, each change of layer an array of TopVia2 cuts over a whole plate
     set middle [expr {$rows / 2}]
-    set g_y [expr {$plate_y($middle) + ($bridge_low + $bridge_high) / 2.0}]
-    set exit_x1 [expr {$plate_x([expr {$last - 1}]) + $plate_side - 1.7}]
-    set exit_x2 [expr {$plate_x($last) - 0.9}]
-    rect m6 $exit_x1 [expr {$g_y - 2.0}] $exit_x2 [expr {$plate_y($middle) + $top_inset + $top_side}]
-    stack [expr {$exit_x2 - 4.0}] [expr {$g_y - 1.5}] [expr {$exit_x2 - 0.5}] [expr {$g_y + 1.5}] via6
+    set exit_x [expr {$plate_x([expr {$last - 1}]) + 1.3}]
+    set exit_y1 [expr {$plate_y($middle) + 1.3}]
+    set exit_y2 [expr {$plate_y($middle) + $plate_side - 1.3}]
+    set g_y [expr {($exit_y1 + $exit_y2) / 2.0}]
+    vias $exit_x $exit_y1 [expr {$exit_x + $plate_side - 2.6}] $exit_y2 via6
     set pad_x [expr {$plate_x($last) + $top_inset + $top_side + 1.7}]
-    set width [expr {$pad_x + 3.0}]
-    rect m7 [expr {$exit_x2 - 4.0}] [expr {$g_y - 1.5}] [expr {$pad_x + 2.0}] [expr {$g_y + 1.5}]
-    rect m6 $pad_x [expr {$g_y - 1.5}] $width [expr {$g_y + 1.5}]
-    vias [expr {$pad_x + 0.1}] [expr {$g_y - 1.4}] [expr {$pad_x + 2.0}] [expr {$g_y + 1.4}] via6
+    set width [expr {$pad_x + 5.0}]
+    rect m7 $exit_x $exit_y1 [expr {$pad_x + 4.0}] $exit_y2
+    rect m6 $pad_x $exit_y1 $width $exit_y2
+    vias $pad_x $exit_y1 [expr {$pad_x + 4.0}] $exit_y2 via6
     set height [expr {$plate_y([expr {$rows - 1}]) + $plate_side}]
     if {$band_right > $width} {error "cap_bank: the gate feeds are wider than the array"}
 

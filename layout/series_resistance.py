@@ -16,8 +16,8 @@ ASSUMPTIONS = {
     "G": "from the bank's MIM top plates joined to the gates of the MOS fingers on G, which share the current equally",
     "LNA_IN": "from the port to the C0 bottom plates and the sources of the switches that are on, "
     "each taking current in proportion to the MIM area that it feeds",
-    "bits": "from the switch's drains joined to the bit's MIM bottom plates, in proportion to their area; "
-    "the bit carries its share of the input current, so it counts at the input times that share squared",
+    "bits": "from the switch's drains joined to the MIM bottom plates of each bit or cell that is on, in proportion to "
+    "their area; each carries its share of the input current, so it counts at the input times that share squared",
 }
 
 
@@ -80,24 +80,45 @@ def plate_areas(devices, net):
     return areas
 
 
+def gate_feeds(devices):
+    """Give each net that a resistor device joins to a CTRIM pin, with that pin's bit"""
+    feeds = {}
+    for device in devices:
+        if device["model"] in MOS_MODELS or device["model"].startswith("cap_") or len(device["nodes"]) < 2:
+            continue
+        for inner, outer in (device["nodes"][:2], device["nodes"][1::-1]):
+            pin = re.fullmatch(r"ctrim(\d)", net_of(outer))
+            if pin:
+                feeds[net_of(inner)] = int(pin.group(1))
+    return feeds
+
+
 def switched_bits(devices, code):
-    """Give each bank bit that the code turns on, with its switch terminals on LNA_IN and on the bit"""
+    """Give each bank bit or cell that the code turns on, with its switch terminals on LNA_IN and on its plates"""
     bits = {}
+    bit_of = {}
+    feeds = gate_feeds(devices)
     for device in devices:
         if device["model"] not in MOS_MODELS:
             continue
-        drain, _, source = device["nodes"][:3]
+        drain, gate, source = device["nodes"][:3]
         for inner, outer in ((source, drain), (drain, source)):
             if on_net(inner, "LNA_IN") and not on_net(outer, "LNA_IN"):
                 bits.setdefault(net_of(outer), ([], []))
                 bits[net_of(outer)][0].append(inner)
                 bits[net_of(outer)][1].append(outer)
+
+                # Take the bit from the gate's feed, or from the net's name where the gate has none
+                if net_of(gate) in feeds:
+                    bit_of[net_of(outer)] = feeds[net_of(gate)]
     switched = {}
     for bit_net, terminals in bits.items():
-        digit = re.search(r"(\d+)$", bit_net)
-        if not digit:
-            raise ValueError(f"switch on LNA_IN to {bit_net}, which names no bit")
-        if code >> int(digit.group(1)) & 1:
+        if bit_net not in bit_of:
+            digit = re.search(r"(\d+)$", bit_net)
+            if not digit:
+                raise ValueError(f"switch on LNA_IN to {bit_net}, which names no bit and has no gate feed")
+            bit_of[bit_net] = int(digit.group(1))
+        if code >> bit_of[bit_net] & 1:
             switched[bit_net] = terminals
     return switched
 

@@ -2,7 +2,7 @@
 
 .subckt kowtrim_lna RFIN RFOUT VDD VSS IREF EN CTRIM3 CTRIM2 CTRIM1 CTRIM0 ITRIM3 ITRIM2 ITRIM1 ITRIM0 LSGND
 .param omega0 = {2*3.141592653589793*1.8e9}
-.param lg_value = 11.930n
+.param lg_value = 11.620n
 .param ls_value = 0.500n
 .param lload_value = 5n
 

@@ -102,3 +102,30 @@ def test_switched_bit_counts_by_its_share_squared():
     assert resistance == pytest.approx(2 * 2.0 / 9)
     assert share == pytest.approx(0.75)
     assert part == pytest.approx(2 * 2.0 / 9 * 0.75**2)
+
+
+# Two unit cells whose bit nodes carry no bit in their names: the gate feeds say that the first is on CTRIM3
+# and the second on CTRIM0
+CELL_NETS = """\
+.subckt core LNA_IN CTRIM3 CTRIM0
+X1 g__a_1t1 net_12_5 cap_cmim l=8.5u w=8.5u
+X2 g__a_1t2 net_40_3 cap_cmim l=8.5u w=8.5u
+X3 LNA_IN__a_2t1 net_61_2 net_12_5__a_3t1 VSS sg13_lv_nmos w=4u l=0.13u
+X4 LNA_IN__a_2t2 net_66_9 net_40_3 VSS sg13_lv_nmos w=4u l=0.13u
+X5 net_61_2 CTRIM3__a_4t1 VSS rhigh l=72u w=0.5u
+X6 CTRIM0 net_66_9 VSS rhigh l=72u w=0.5u
+Rw1 LNA_IN LNA_IN__a_2t1 1
+Rw2 LNA_IN LNA_IN__a_2t2 1
+Rw3 net_12_5 net_12_5__a_3t1 3
+Rw4 CTRIM3 CTRIM3__a_4t1 5
+.ends core
+"""
+
+
+def test_cells_take_their_bit_from_their_gate_feed():
+    module = load_script()
+    _, devices = module.parse(CELL_NETS)
+    print("code 8:", sorted(module.switched_bits(devices, 8)), "code 1:", sorted(module.switched_bits(devices, 1)))
+    assert sorted(module.switched_bits(devices, 8)) == ["net_12_5"]
+    assert sorted(module.switched_bits(devices, 1)) == ["net_40_3"]
+    assert module.series_resistance(CELL_NETS, "net_12_5", 8)[0] == pytest.approx(3.0)
