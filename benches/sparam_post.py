@@ -57,6 +57,7 @@ def main():
     try:
         figures = {
             "s21_db": sparam.magnitude_db(nominal, 2, 1, FREQUENCY),
+            "s12_db": sparam.magnitude_db(nominal, 1, 2, FREQUENCY),
             "s11_db": sparam.magnitude_db(nominal, 1, 1, FREQUENCY),
             "s22_db": sparam.magnitude_db(nominal, 2, 2, FREQUENCY),
             "f_res_mhz": sparam.input_resonance(nominal, near=FREQUENCY) / 1e6,

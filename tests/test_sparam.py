@@ -239,12 +239,13 @@ def test_bad_file(name, problem):
 
 CODES = (0, 8, 15)
 NOMINAL_S21 = 10 ** (15 / 20)
+NOMINAL_S12 = 10 ** (-80 / 20)
 NOMINAL_S22 = 0.2
 NOMINAL_RLC = (30.0, 4e-9, 2e-12)
 
 
 def make_run_folder(folder):
-    """Write nine sweeps: the nominal code is unilateral, the others matched pads of rising |S21|."""
+    """Write nine sweeps: the nominal code has an S12 of -80 dB, the others are matched pads of rising |S21|."""
     folder.mkdir()
     transmissions = iter(np.linspace(0.3, 0.65, 8))
     for ctrim in CODES:
@@ -252,7 +253,7 @@ def make_run_folder(folder):
             path = folder / f"sparam_c{ctrim}_i{itrim}.s2p"
             if (ctrim, itrim) == (8, 8):
                 s11 = reflection(series_rlc(GRID, *NOMINAL_RLC))
-                write_touchstone(path, GRID, s11, NOMINAL_S21, 0, NOMINAL_S22)
+                write_touchstone(path, GRID, s11, NOMINAL_S21, NOMINAL_S12, NOMINAL_S22)
             else:
                 matched_pad(path, next(transmissions))
     return folder
@@ -280,18 +281,19 @@ def test_bench_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stderr.count("read sparam_") == 9
     values = figures(result.stdout)
-    assert list(values) == ["s21_db", "s11_db", "s22_db", "f_res_mhz", "k_min", "delta_max"]
+    assert list(values) == ["s21_db", "s12_db", "s11_db", "s22_db", "f_res_mhz", "k_min", "delta_max"]
 
     # Nominal code at 1.8 GHz, a grid point
     _, inductance, capacitance = NOMINAL_RLC
     impedance = series_rlc(np.array([1.8e9]), *NOMINAL_RLC)[0]
     assert values["s21_db"] == pytest.approx(15.0, abs=1e-4)
+    assert values["s12_db"] == pytest.approx(-80.0, abs=1e-4)
     assert values["s22_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
     assert values["s11_db"] == pytest.approx(20 * math.log10(abs(reflection(impedance))), abs=1e-3)
     resonance = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
     assert values["f_res_mhz"] == pytest.approx(resonance / 1e6, rel=1e-4)
 
-    # The 0.65 pad is worst; the unilateral nominal code has K infinite and Delta = S11 S22
+    # The 0.65 pad is worst. The nominal code's S12 S21 of 5.6e-4 keeps its K above 7 and its |Delta| below 0.2.
     assert values["k_min"] == pytest.approx((1 + 0.65**4) / (2 * 0.65**2), rel=1e-5)
     assert values["delta_max"] == pytest.approx(0.65**2, rel=1e-5)
 
