@@ -11,9 +11,13 @@ TYPICAL := tt_1v20_27c
 CORNERS := tt_1v20_27c,ss_1v08_85c,ss_1v08_m40c,ff_1v32_m40c,ss_1v08_m40c_bcs
 CROSSINGS := x_ss_1v32_m40c,x_ff_1v08_85c,x_ff_1v32_m40c_bcs,x_ff_1v08_85c_bcs,x_ss_1v08_85c_wcs
 SIGNOFF_RUN := build/signoff/kowtrim_lna
+SIGNOFF_VALUES ?= $(SIGNOFF_RUN)/spec/values.csv
+TRIM_RUN ?= $(SIGNOFF_RUN)
+VIEW_CORNERS ?= $(CORNERS)
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet test pytest signoff pending clean
+.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet views views-check \
+	test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
 setup: build/setup.stamp
@@ -88,6 +92,22 @@ datasheet: setup netlist layout
 	@test -d build/two_tone/spec/model || { echo "no two-tone run in build/two_tone: run make two-tone first"; exit 1; }
 	signoff sim sweeps/datasheet.toml curves --corner $(CORNERS) --samples 0 -j 2 --out build/datasheet
 	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --curves build/datasheet --two-tone build/two_tone --out doc/plots
+
+# Write the Touchstone views at the reset and trimmed codes of every corner, two runs at a time, outside CI. The
+# trimmed codes come from the trim runs in TRIM_RUN, and TRIM_CODES='CORNER=CTRIM,ITRIM ...' overrides them.
+views: setup netlist layout
+	rm -rf build/views build/views_runs
+	@mkdir -p build/views
+	$(PYTHON) -m kowtrim.views codes --corners $(VIEW_CORNERS) --trim-run $(TRIM_RUN) $(TRIM_CODES:%=--codes %) \
+		--out build/views/trim_codes.txt
+	signoff sim sweeps/views.toml views --corner $(VIEW_CORNERS) --samples 0 -j 2 --out build/views_runs
+	$(PYTHON) -m kowtrim.views collect --runs build/views_runs/spec/views --corners $(VIEW_CORNERS) --out build/views
+	cat build/views_runs/spec/table.md
+
+# Check the typical views against the sign-off's figures in SIGNOFF_VALUES, outside CI
+views-check:
+	$(MAKE) --no-print-directory views VIEW_CORNERS=$(TYPICAL)
+	KOWTRIM_SIGNOFF_VALUES=$(SIGNOFF_VALUES) $(PYTHON) -m pytest -m views
 
 pytest: setup
 	$(PYTHON) -m pytest
