@@ -16,7 +16,7 @@ TRIM_RUN ?= $(SIGNOFF_RUN)
 VIEW_CORNERS ?= $(CORNERS)
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet views views-check \
+.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet views views-check p1db \
 	test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
@@ -108,6 +108,11 @@ views: setup netlist layout
 views-check:
 	$(MAKE) --no-print-directory views VIEW_CORNERS=$(TYPICAL)
 	KOWTRIM_SIGNOFF_VALUES=$(SIGNOFF_VALUES) $(PYTHON) -m pytest -m views
+
+# Find the input 1 dB compression point at every corner, two runs at a time, outside CI
+p1db: setup netlist layout
+	signoff sim sweeps/p1db.toml p1db --corner $(CORNERS) --samples 0 -j 2 --out build/p1db
+	cat build/p1db/spec/table.md
 
 pytest: setup
 	$(PYTHON) -m pytest

@@ -1,0 +1,97 @@
+"""Input 1 dB compression bench at one corner"""
+
+import sys
+from pathlib import Path
+
+# Keep bytecode caches out of the project tree, since signoff runs this from the root.
+sys.dont_write_bytecode = True
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kowtrim import compression, model, ngspice  # noqa: E402
+
+FREQUENCY = 1.8e9
+STEPS_PER_PERIOD = 32
+SETTLE_PERIODS = 72
+WINDOW_PERIODS = 16
+REFERENCE_DBM = -50.0
+COARSE_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
+REFINEMENTS = 4
+
+# Each level is the available power of the tone's EMF behind the 50 ohm source resistor
+CIRCUIT = """\
+* 50 ohm source and load
+.param amplitude=0
+vsrc src 0 dc 0 sin(0 {{amplitude}} {frequency:g})
+rsrc src rfin 50
+xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
+rload rfout 0 50
+"""
+
+
+def report(message):
+    print(f"p1db_bench: {message}", file=sys.stderr, flush=True)
+
+
+class Sweep:
+    """One transient a level, each in its own ngspice run at the reset codes, from the enabled operating point."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.operating_currents = []
+
+    def control(self, amplitude, record):
+        step = 1 / (FREQUENCY * STEPS_PER_PERIOD)
+        stop = (SETTLE_PERIODS + 2 * WINDOW_PERIODS) / FREQUENCY
+        return (
+            ["save vdd#branch v(src) v(rfout)", f"alterparam amplitude = {amplitude:.9g}"]
+            + ngspice.set_codes(8, 8)
+            + ngspice.operating_point()
+            + [
+                f"tran {step:.9e} {stop:.9e} 0 {step:.9e}",
+                "linearize v(src) v(rfout)",
+                f"wrdata {record} v(src) v(rfout)",
+            ]
+        )
+
+    def measure(self, level_dbm):
+        index = len(self.operating_currents)
+        name = f"p1db_{index}"
+        record = self.folder / f"{name}.txt"
+        record.unlink(missing_ok=True)
+        amplitude = compression.source_amplitude(level_dbm)
+        circuit = CIRCUIT.format(frequency=FREQUENCY)
+        title = f"kowtrim_lna compression bench, {level_dbm:g} dBm"
+        control = self.control(amplitude, record.name)
+        text = ngspice.deck(title, self.header, self.netlist, circuit, control)
+        currents = ngspice.run(self.folder, name, text, report).get("idd_op_ma", [])
+        if len(currents) != 1:
+            raise ngspice.RunError(f"ngspice run {name} printed {len(currents)} operating points, not one")
+        self.operating_currents.append(currents[0])
+
+        return compression.measure_record(record, level_dbm, FREQUENCY, SETTLE_PERIODS, WINDOW_PERIODS)
+
+
+def main():
+    try:
+        folder, header, netlist = ngspice.environment()
+        sweep = Sweep(folder, header, netlist)
+        result = compression.search(sweep.measure, REFERENCE_DBM, COARSE_DBM, REFINEMENTS, report)
+    except (ngspice.RunError, model.SweepError, compression.CompressionError, OSError) as error:
+        report(f"failed: {error}")
+        return 1
+    report(f"{len(result.points)} tones, input P1dB {result.p1db_dbm:.2f} dBm")
+
+    for current in sweep.operating_currents:
+        print(f"idd_op_ma = {current:.6g}")
+    print(f"gain_small_db = {result.small_signal_gain_db:.6g}")
+    print(f"p1db_in_dbm = {result.p1db_dbm:.6g}")
+    print(f"p1db_out_dbm = {result.output_p1db_dbm:.6g}")
+    print(f"tones = {len(result.points)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -103,6 +103,7 @@ These targets run outside CI, each into its own folder under build/:
 | `make datasheet` | the datasheet's curves at the five locked corners, then every plot from the last sign-off and two-tone runs | Datasheet |
 | `make views` | Touchstone views with noise parameters at the reset and trimmed codes of each locked corner, into build/views | not written up yet |
 | `make views-check` | the typical views against the last sign-off's S21 and noise figure | not written up yet |
+| `make p1db` | the input 1 dB compression point from single-tone transients at the five locked corners | not written up yet |
 
 ## Drawn core
 
