@@ -11,7 +11,10 @@ sys.path.insert(0, str(ROOT))
 from kowtrim import compression, model, ngspice  # noqa: E402
 
 FREQUENCY = 1.8e9
-STEPS_PER_PERIOD = 32
+
+# At 32 steps a period the gear method's damping took 0.16 dB off the gain at tt_1v20_27c and 0.056 dB off the
+# compression near P1dB, against 128 steps. 64 steps came within 0.008 dB of 128 in the compression.
+STEPS_PER_PERIOD = 64
 SETTLE_PERIODS = 72
 WINDOW_PERIODS = 16
 REFERENCE_DBM = -50.0
