@@ -105,7 +105,7 @@ views: setup netlist layout
 	$(PYTHON) -m kowtrim.views collect --runs build/views_runs/spec/views --corners $(VIEW_CORNERS) --out build/views
 	cat build/views_runs/spec/table.md
 
-# Check the typical views against the sign-off's figures in SIGNOFF_VALUES, outside CI
+# Check the typical views against the sign-off's figures in SIGNOFF_VALUES, after the sign-off in make test
 views-check:
 	$(MAKE) --no-print-directory views VIEW_CORNERS=$(TYPICAL)
 	KOWTRIM_SIGNOFF_VALUES=$(SIGNOFF_VALUES) $(PYTHON) -m pytest -m views
@@ -130,8 +130,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Run the tests and the whole sign-off, then print what is still open
+# Run the tests, the whole sign-off and the typical views' check, then print what is still open
 test: pytest signoff
+	@$(MAKE) --no-print-directory views-check
 	@$(MAKE) --no-print-directory pending
 
 clean:
