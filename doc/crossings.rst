@@ -10,7 +10,8 @@ wcs with slow ones. sweeps/crossing_corners.toml defines them, outside signoff/,
 noise on the drawn core (sweeps/crossings.toml, which takes the rows of the sign-off configuration), for the two
 stages, the bank and the decoupling. It also runs the bias_dac block decks bias_dac_step and bias_dac_startup on the
 schematic (sweeps/bias_dac_crossings.toml). The trim bench, the longest, is not run at the crossings. The run of
-24 December 2026 at 01:58 UTC, on the core drawn by the layout scripts of that day, gave the figures below.
+24 December 2026 that ended at 08:54 UTC, on the core with the bank of unit cells, gave the figures below. The
+bank bench was not run at the crossings.
 
 Signal path, extracted core
 ---------------------------
@@ -27,53 +28,55 @@ Signal path, extracted core
      - S21, bond wires
      - Start-up from EN
    * - x_ss_1v32_m40c
-     - 15.23 dB
-     - 15.20 dB
-     - 1.59 dB
-     - -47.2 dB
-     - 1.75
-     - 15.49 dB
-     - 579 ns
+     - 15.28 dB
+     - 15.25 dB
+     - 1.58 dB
+     - -21.8 dB
+     - 1.52
+     - 15.43 dB
+     - 574 ns
    * - x_ff_1v08_85c
-     - 16.05 dB
-     - 16.00 dB
-     - 2.83 dB
-     - -26.6 dB
-     - 2.30
      - 16.04 dB
+     - 15.99 dB
+     - 2.81 dB
+     - -29.6 dB
+     - 2.09
+     - 15.91 dB
      - 518 ns
    * - x_ff_1v32_m40c_bcs
-     - 13.74 dB
-     - 13.73 dB
+     - 13.80 dB
+     - 13.78 dB
      - 1.69 dB
-     - -30.5 dB
-     - 1.91
-     - 14.07 dB
-     - 452 ns
+     - -21.8 dB
+     - 1.66
+     - 14.02 dB
+     - 451 ns
    * - x_ff_1v08_85c_bcs
-     - 14.48 dB
-     - 14.45 dB
+     - 14.46 dB
+     - 14.43 dB
      - 2.96 dB
-     - -28.7 dB
-     - 2.54
-     - 14.63 dB
-     - 439 ns
+     - -30.3 dB
+     - 2.36
+     - 14.51 dB
+     - 441 ns
    * - x_ss_1v08_85c_wcs
-     - 16.78 dB
-     - 16.70 dB
-     - 2.79 dB
-     - -24.4 dB
-     - 2.27
-     - 16.62 dB
-     - 656 ns
+     - 16.76 dB
+     - 16.69 dB
+     - 2.78 dB
+     - -26.4 dB
+     - 2.01
+     - 16.49 dB
+     - 652 ns
 
-Every row of these benches is met at every crossing: least K over the nine codes is 177 or more and the greatest
-abs(Delta) 0.968, and the supply current of every operating point is 12.3 mA or more. The sign-off configuration's
+Every row of these benches is met at every crossing: least K over the nine codes is 173 or more and the greatest
+abs(Delta) 0.967, and the supply current of every operating point is 12.4 mA or more. The sign-off configuration's
 rows of the transient gain and the noise figure at the typical corner are run at every crossing here too, because
 the run names its corners, and both are met there as well.
 
 The least gain falls at x_ff_1v32_m40c_bcs, with rsil at its lowest, as at the fifth locked corner
-ss_1v08_m40c_bcs, which stays the lower at 12.44 dB. The highest noise figure, 2.96 dB, falls at x_ff_1v08_85c_bcs, below the 3.04 dB of ss_1v08_85c.
+ss_1v08_m40c_bcs, which stays the lower at 12.44 dB. The highest noise figure, 2.96 dB, falls at x_ff_1v08_85c_bcs,
+below the 3.04 dB of ss_1v08_85c. The least K through the bond wires, 1.52 at x_ss_1v32_m40c, lies above the 1.24 of
+ff_1v32_m40c.
 
 Bias DAC, schematic
 -------------------
@@ -87,31 +90,31 @@ Bias DAC, schematic
      - ITRIM code for 13.3 mA
      - Start-up, ITRIM 0 and 15
    * - x_ss_1v32_m40c
-     - 8.43, 13.37 and 17.57 mA
-     - 4.45% to 4.69%
-     - 7.9
-     - 562 and 503 ns
+     - 8.44, 13.39 and 17.61 mA
+     - 4.46% to 4.69%
+     - 7.8
+     - 548 and 491 ns
    * - x_ff_1v08_85c
-     - 8.59, 13.19 and 17.02 mA
-     - 4.05% to 4.47%
-     - 8.2
-     - 507 and 468 ns
+     - 8.61, 13.23 and 17.08 mA
+     - 4.07% to 4.48%
+     - 8.1
+     - 500 and 461 ns
    * - x_ff_1v32_m40c_bcs
-     - 9.21, 14.30 and 18.61 mA
-     - 4.26% to 4.54%
+     - 9.22, 14.32 and 18.65 mA
+     - 4.27% to 4.54%
      - 6.4
-     - 449 and 401 ns
+     - 441 and 394 ns
    * - x_ff_1v08_85c_bcs
-     - 8.69, 13.36 and 17.28 mA
-     - 4.11% to 4.48%
-     - 7.9
-     - 438 and 395 ns
+     - 8.70, 13.40 and 17.33 mA
+     - 4.12% to 4.48%
+     - 7.8
+     - 434 and 391 ns
    * - x_ss_1v08_85c_wcs
-     - 7.85, 12.30 and 15.94 mA
-     - 4.11% to 4.65%
-     - 9.9
-     - 630 and 578 ns
+     - 7.87, 12.34 and 16.00 mA
+     - 4.12% to 4.66%
+     - 9.8
+     - 618 and 567 ns
 
-The code that sets 13.3 mA without mismatch lies between 6.4 and 9.9, inside the 2 to 13 that leaves two codes to
-spare at each end, and the block starts within 630 ns. No block stopped working or missed a row at a crossing, so
+The code that sets 13.3 mA without mismatch lies between 6.4 and 9.8, inside the 2 to 13 that leaves two codes to
+spare at each end, and the block starts within 618 ns. No block stopped working or missed a row at a crossing, so
 no case was added as a row and none is listed in signoff/pending.

@@ -3,7 +3,8 @@ Design review
 
 The plan of kowtrim_lna was reviewed before design work by reading and hand calculation, with no simulation. Each
 finding below gives the failing case, its severity, the fix taken in the design and the test or run that covers it.
-Every finding now has its cover.
+Findings R24 to R28 come from a later review of the signed macro on its runs and files, and R31 from the review of
+the changed plan. Every finding listed here has its cover.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +182,55 @@ R19 to R23.
      - The estimate starts from the measured run, and one extracted trim sample and one extracted sparam run are
        timed as soon as the core extracts.
      - The CI wall time recorded in the README.
+   * - R24
+     - The drawn bank was not monotonic: from CTRIM 7 to 8 the input resonance rose by 0.5 to 1.3 MHz at every
+       corner, and the match step hid this behind a table fitted to one extraction, which picked one code off in 3
+       of 16 held-out cases with equal steps.
+     - serious
+     - The switched bits are 15 identical unit cells, each with its own MIM unit, 4 um single-finger switch, DC
+       return and gate feed, the bit of weight 2^k being 2^k cells of the common-centroid array. The table and its
+       generator are gone (note Trim one code off next to the bank's MSB step).
+     - Bank bench and the project row bank_least_step at every corner on the extracted core. Test
+       test_resonance_falls_as_the_code_rises, no longer a listed miss. The layout fault bank_msb_to_lsb, one MSB
+       cell on the LSB line, caught by lvs.
+   * - R25
+     - About 10 ohm of wiring in series with the input cost 0.55 to 0.71 dB of noise figure on the extraction with
+       wire resistance, which the capacitance-only extraction does not show.
+     - serious
+     - LNA_IN runs on a TopMetal2 plane over the bank's active units and G on TopMetal1 into stage 1, whose gate
+       rows carry metal3 straps with a via at every finger. Every change of layer is an array of cuts.
+     - make rc-check at the five corners, which also solves the input nets with layout/series_resistance.py, recorded
+       in the document Drawn core, section Input wiring. Tests of the solver in tests/test_series_resistance.py.
+   * - R26
+     - The match step refused a file with no `! CTRIM c ITRIM i` line, as a network analyser writes it.
+     - moderate
+     - The line is optional. Without it the codes come from the command line, which the command says on its error
+       stream; a line that names other codes is still refused.
+     - Tests test_file_without_code_line_takes_the_arguments, test_every_file_without_code_line_is_named,
+       test_line_that_agrees_is_taken_silently and test_file_given_as_another_ctrim_is_refused.
+   * - R27
+     - The one-point bias step takes a supply current proportional to 14.2 + code from tt_1v20_27c, and the offset
+       moves with the corner.
+     - moderate
+     - The datasheet gives each corner's offset from the supply-current curves and says when one point is enough.
+     - The curves run of make datasheet. Tests test_one_point_is_off_where_the_offset_is_off_the_design and
+       test_two_points_find_the_code_at_every_offset.
+   * - R28
+     - The datasheet gave no compression point, no reverse isolation and no network views for a system simulation.
+     - moderate
+     - P1dB from a single-tone transient sweep of the extracted core at each corner (make p1db), S12 at 1.8 GHz from
+       the sparam and sparam_package benches, and make views, which writes a Touchstone file per corner at the reset
+       and trimmed codes with the two-port noise parameters fitted from noise runs at 13 source impedances.
+     - Datasheet rows with their runs. make views-check in make test reads the typical views back with scikit-rf
+       against the sign-off's S21 and noise figure. Tests in tests/test_views.py, tests/test_noise_parameters.py
+       and tests/test_compression.py.
+   * - R31
+     - A law of 12 + code with a fitted offset leaves out the off cells' shunt at G and mispredicts code 0 by about
+       -0.9%, and the cells' loading would move the reset resonance so that ff_1v32_m40c trims near codes 2 to 4.
+     - moderate
+     - The match step counts the cell's on and off values and the off cells' shunt from the drawn cell's extracted
+       capacitances and fits only the unit and the gate, asking for a third code when the shunt's spread would move
+       the choice. Lg and Ls were set again, so that every corner trims to CTRIM 7 to 9.
+     - Test case trim_shunt with tests test_law_without_the_shunt_mispredicts_code_0 and
+       test_two_files_ask_for_a_third_code_when_the_shunt_moves_the_choice. The trim bench's codes at the five
+       corners in the sign-off run.

@@ -6,7 +6,7 @@ scripts, places the blocks and wires them, and writes build/layout/lna_core.gds.
 layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
 a device from the kit's generator, port labels, saving a block). It draws no device itself. `make layout` runs it, and
 `make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
-The run of `make layout` on 24 December 2026 gave a core of 438.5 um by 263.2 um.
+The run of `make layout` on 24 December 2026 gave a core of 445.7 um by 263.2 um and a bank of 168.6 um by 141.1 um.
 
 .. image:: layout.png
 
@@ -28,12 +28,17 @@ lna_stage2
 
 cap_bank
   The bank is a common-centroid array of equal 110 fF MIM units, three active rows of nine, with a ring of dummy
-  units around it whose plates are shorted to VSS. Each unit faces a unit of its own bit through the centre, and
-  the single LSB unit sits in the centre. Every bit line runs in the same channels beside the columns, so each bit
-  sees the same kind of routing. The switches and their 100 kohm gate and 50 kohm return resistors sit in rows
-  below the array. G leaves the middle row on TopMetal1, crosses the dummy column on TopMetal2, since the dummies'
-  TopMetal1 is VSS, and comes down through TopVia2 arrays to its port on TopMetal1 at the right edge. LNA_IN rises
-  from the metal2 input bus at the left edge through via arrays to its port on TopMetal2.
+  units around it whose plates are shorted to VSS. Twelve active units are C0. The other fifteen are unit cells,
+  the bit of weight 2^k being 2^k cells, and each cell faces a cell of its own bit through the centre, with the
+  single LSB cell in the centre. A cell's 4 um switch and its 18 kohm return lie under its own plate, so the bit
+  node is a via stack from the plate's Metal5 to the switch's drain, and the cell's source reaches an LNA_IN
+  landing in the channel left of its column on metal4. Every active unit has such a landing, a C0 unit on a Metal5
+  stub from its plate, and a TopMetal2 plane over the active units joins the landings into LNA_IN. The plane faces
+  G's top plates, which only adds to the bank's fixed part, and stays under 30 um across. Each cell's 200 kohm gate
+  feed stands in a band under the array, joined to its switch by a gate line down the channel and a metal2 track,
+  and drops to its bit's CTRIM bus. G leaves the middle row through a TopVia2 array over the last active plate,
+  crosses the dummy column on TopMetal2, since the dummies' TopMetal1 is VSS, and comes down through a second
+  array to its port on TopMetal1 at the right edge. The schematic is typed out by cells/cap_bank_sch.py.
 
 bias_dac
   The DAC units, the PMOS mirror and the replicas MR1, MR2 and MR3 are rows of equal unit devices, interdigitated
@@ -66,16 +71,15 @@ The whole input current flows along LNA_IN and G, so both run on the top metals 
 of layer. Magic gives one contact area one node, so the arrays along M1's gate rows are drawn as separate boxes,
 one a finger or one every four fingers, and meet their metals at each place and not at one point.
 
-The core expects the bank to give:
+The bank gives the core:
 
-- G: a TopMetal1 rectangle at the bank's right edge, 3 um tall and at least 1 um wide, labelled G on metal6, with
-  its centre in ::pin(cap_bank.G). The core continues it on TopMetal1, 3 um tall, across the 2 um gap into the
+- G: a TopMetal1 rectangle at the bank's right edge, 7.1 um tall and 5 um wide, labelled G on metal6, with its
+  centre in ::pin(cap_bank.G). The core continues it on TopMetal1, 3 um tall, across the 2 um gap into the
   TopMetal1 entry of stage 1, which is 9.4 um tall.
-- LNA_IN: a TopMetal2 rectangle at the bank's left edge, at least 3 um tall and 1 um wide, labelled LNA_IN on
-  metal7, with its centre in ::pin(cap_bank.LNA_IN). The core continues it on TopMetal2 to its own LNA_IN port,
-  labelled on metal7 at the core's left edge.
-- CTRIM3 to CTRIM0 and VSS on metal3 at the bottom edge, and its size in ::size(cap_bank), as before. Banks up to
-  115 um tall were placed and passed DRC and LVS.
+- LNA_IN: a TopMetal2 rectangle at the bank's left edge, 3 um tall, labelled LNA_IN on metal7, with its centre in
+  ::pin(cap_bank.LNA_IN). The core continues it on TopMetal2 to its own LNA_IN port, labelled on metal7 at the
+  core's left edge.
+- CTRIM3 to CTRIM0 and VSS on metal3 at the bottom edge, and its size in ::size(cap_bank).
 - No TopMetal2 within 1 um of the right edge, since the core's VSS trunk runs 1 um right of it from the core's
   bottom edge to the channel under the stages, and the VSS tie runs 3 um to 7 um below the bottom edge. TopMetal2
   that is wider than 5 um and runs beside either of them for more than 50 um keeps 4 um inside the right edge or
@@ -105,9 +109,10 @@ a corner, in the rc-check run below and the sign-off run of the README), and the
 time that CI has.
 
 `make rc-check` runs the sparam and noise benches on the core extracted with wire resistance as well
-(sweeps/rc.toml), outside CI. Its run of 24 December 2026 at 01:56 UTC gave the figures below. The row of the noise
-figure at typical is a stretch row of tt_1v20_27c alone. rc-check runs it at every corner, so its entry at the other
-corners is no miss.
+(sweeps/rc.toml), outside CI, and solves the input nets of that netlist. Its run of 24 December 2026 that ended at
+08:51 UTC, in build/rc_check, gave the figures below beside those of the capacitance-only netlist in the sign-off
+run of the README. The row of the noise figure at typical is a stretch row of tt_1v20_27c alone. rc-check runs it at
+every corner, so its entry at the other corners is no miss.
 
 .. list-table::
    :header-rows: 1
@@ -117,34 +122,41 @@ corners is no miss.
      - S21 at 1.8 GHz
      - S11 at 1.8 GHz
      - Noise figure at 1.8 GHz
+     - Noise figure, capacitance only
    * - tt_1v20_27c
-     - 13.55 mA
-     - 15.59 dB
-     - -19.9 dB
-     - 2.89 dB
+     - 13.58 mA
+     - 16.31 dB
+     - -26.8 dB
+     - 2.29 dB
+     - 2.20 dB
    * - ss_1v08_85c
-     - 12.83 mA
-     - 13.38 dB
-     - -19.1 dB
-     - 3.75 dB
+     - 12.86 mA
+     - 14.02 dB
+     - -32.8 dB
+     - 3.15 dB
+     - 3.04 dB
    * - ss_1v08_m40c
-     - 12.65 mA
-     - 15.68 dB
-     - -21.5 dB
-     - 2.17 dB
-   * - ff_1v32_m40c
-     - 14.36 mA
-     - 16.86 dB
-     - -20.5 dB
-     - 2.08 dB
-   * - ss_1v08_m40c_bcs
-     - 12.79 mA
-     - 12.80 dB
+     - 12.66 mA
+     - 16.41 dB
      - -22.3 dB
-     - 2.38 dB
+     - 1.66 dB
+     - 1.59 dB
+   * - ff_1v32_m40c
+     - 14.38 mA
+     - 17.65 dB
+     - -23.6 dB
+     - 1.54 dB
+     - 1.47 dB
+   * - ss_1v08_m40c_bcs
+     - 12.80 mA
+     - 13.52 dB
+     - -22.9 dB
+     - 1.87 dB
+     - 1.84 dB
 
-Against the capacitance-only run in the README, wire resistance moves S21 by -0.51 dB to +0.36 dB, raises the noise
-figure by 0.55 dB to 0.71 dB at each corner, and moves S11 at the reset codes from between -34 dB and -29 dB to
-between -22 dB and -19 dB. K stays above 100 and abs(Delta) below 0.97. The first drawing also set the bias 19% high
-with wire resistance. The note Wire resistance in the drawn core gives both causes, the repair of the bias lines,
-and the series resistance at the input that is still open.
+Wire resistance raises the noise figure by 0.03 dB to 0.11 dB at each corner, within the 0.2 dB that the plan
+allows, and leaves S11 at -22 dB or lower. K stays above 86 and abs(Delta) below 0.97. The bias with wire resistance
+is 1.9% to 2.1% above the capacitance-only netlist, as the note Wire resistance in the drawn core explains. In the
+same run the solver gives 0.81 ohm on G, 0.31 ohm on LNA_IN and 7.61 ohm in each of the eight cells that CTRIM 8
+turns on, which carry 5% of the input current each and so count 0.02 ohm at the input: 1.27 ohm in all, against
+13.7 ohm on the first drawing.
