@@ -16,7 +16,7 @@ TRIM_RUN ?= $(SIGNOFF_RUN)
 VIEW_CORNERS ?= $(CORNERS)
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check bank-parasitics two-tone datasheet views views-check p1db \
+.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check two-tone datasheet views views-check p1db \
 	test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
@@ -76,10 +76,6 @@ rc-check: setup netlist layout
 	signoff sim sweeps/rc.toml sparam noise --corner $(CORNERS) --samples 0 --out build/rc_check
 	$(PYTHON) layout/series_resistance.py build/rc_check/netlists/lna_core.spice
 	cat build/rc_check/spec/table.md
-
-# Sweep the bank's upper steps on the schematic with and without its resistor and switch parasitics, outside CI
-bank-parasitics: setup netlist
-	signoff sim sweeps/bank_parasitics.toml bank_parasitics --corner $(TYPICAL) --samples 0 --schematic --out build/bank_parasitics
 
 # Check the model's IIP3 against a two-tone transient of the transistors at every corner, outside CI
 two-tone: setup netlist layout

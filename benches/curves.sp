@@ -63,10 +63,6 @@ foreach ccode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac f_res when reactance=0 rise=1
   echo "$ccode $&f_res" >> resonance_curve.txt
 
-  * write the input impedance for the bank law
-  let zin_real = real(v(rfin)/(-vsrc#branch))
-  let zin_imag = imag(v(rfin)/(-vsrc#branch))
-  wrdata zin_c{$ccode}.txt zin_real zin_imag
 
   let f_res_mhz = f_res/1e6
   echo "ctrim $ccode: resonance at $&f_res_mhz MHz"

@@ -11,10 +11,10 @@ Cause
 The first bank had one switch, one rhigh DC return and one rhigh gate feed per bit. The returns and feeds loaded
 the LSB's node as much as the MSB's, and the multi-finger switches of the upper bits shared their drains, so the
 bits' parasitics did not scale with their weights. From CTRIM 7 to 8 the resonance rose by 0.9 MHz, where the
-procedure's law of one equal unit a code expected a fall of about 14 MHz. `make bank-parasitics` found the
-elements on the schematic: plain returns and gate feeds and small drains each lengthened the MSB step, and a drawn
-trial with resistors widened by bit weight made the bank monotonic but moved the reset resonance to 1761 MHz and
-the noise figure at tt_1v20_27c to 2.35 dB.
+procedure's law of one equal unit a code expected a fall of about 14 MHz. A parasitics bench on the schematic,
+removed with that bank, found the elements: plain returns, plain gate feeds and small drains each lengthened the
+MSB step. A drawn trial with resistors widened by bit weight made the bank monotonic but moved the reset resonance
+to 1761 MHz and the noise figure at tt_1v20_27c to 2.35 dB.
 
 A first repair fitted a table of each code's departure from the even law to the extracted core at tt_1v20_27c.
 It chose the nearest code at all five corners, but it held only for that one drawing, and on held-out cases with

@@ -99,7 +99,6 @@ These targets run outside CI, each into its own folder under build/:
 | `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | ITRIM range over 64 mismatch samples |
 | `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners, and the series resistance of its input nets | Drawn core, sections Extraction and Input wiring |
 | `make two-tone` | the model bench beside a two-tone transient of the transistors, at the five locked corners | Behavioural model |
-| `make bank-parasitics` | the bank's upper steps on the schematic with and without its resistor and switch parasitics | Trim one code off next to the bank's MSB step |
 | `make datasheet` | the datasheet's curves at the five locked corners, then every plot from the last sign-off and two-tone runs | Datasheet |
 | `make views` | Touchstone views with noise parameters at the reset and trimmed codes of each locked corner, into build/views | not written up yet |
 | `make views-check` | the typical views against the last sign-off's S21 and noise figure | not written up yet |
