@@ -62,8 +62,6 @@ foreach ccode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let reactance = imag(v(rfin)/(-vsrc#branch))
   meas ac f_res when reactance=0 rise=1
   echo "$ccode $&f_res" >> resonance_curve.txt
-
-
   let f_res_mhz = f_res/1e6
   echo "ctrim $ccode: resonance at $&f_res_mhz MHz"
   if $ccode = 0
