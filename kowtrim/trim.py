@@ -36,6 +36,9 @@ OFF_SHUNT = 0.053
 # its value either way. When the code chosen moves within that spread, the step asks for a third file.
 SHUNT_SPREAD = 0.5
 
+# Margin below the bank alone's ratio of outer elastances within which the files leave no room for a gate
+BANK_ALONE_MARGIN = 1e-12
+
 # Exit status of a match step that asks for a third file
 ASKS_FOR_A_CODE = 3
 
@@ -223,9 +226,10 @@ def separate_gate(fits, law=BANK):
     if np.any(np.diff(elastances) >= 0):
         raise TrimError(f"the resonance does not fall as CTRIM rises ({resonances})")
 
-    # Check the outer codes against the bank alone, whose elastance falls as 1/series
+    # Check the outer codes against the bank alone, whose elastance falls as 1/series. Rounding puts a bank alone a
+    # few parts in 1e16 to either side of that ratio, so the check keeps a margin that no gate of the chip's size nears.
     series = np.array([law.series_units(code) for code in codes])
-    if elastances[0] / elastances[-1] >= series[-1] / series[0]:
+    if elastances[0] / elastances[-1] >= series[-1] / series[0] * (1 - BANK_ALONE_MARGIN):
         raise TrimError(f"the resonances leave no room for a gate capacitance in series with the bank ({resonances})")
 
     # Start from the outer codes without the shunt, where 1/C = 1/(U series) + 1/Cg is linear in 1/U and 1/Cg

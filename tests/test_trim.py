@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -118,21 +119,23 @@ def test_fit_needs_points_near_the_resonance():
 # Bank law
 
 CODES = range(16)
+TYPICAL = CHIPS["typical"]
+SHUNT_CHIP = CHIPS["shunt"]
 
 
 def test_law_counts_on_and_off_cells():
-    law = trim.BankLaw(fixed=12, coupling=0.01, shunt=0.055)
-    assert law.series_units(0) == pytest.approx(12 + 0.01 * 15)
-    assert law.series_units(8) == pytest.approx(20 + 0.01 * 7)
-    assert law.series_units(15) == pytest.approx(27)
-    assert law.shunt_units(0) == pytest.approx(0.055 * 15)
-    assert law.shunt_units(8) == pytest.approx(0.055 * 7)
+    law = trim.BANK
+    assert law.series_units(0) == pytest.approx(law.fixed + law.coupling * 15)
+    assert law.series_units(8) == pytest.approx(law.fixed + 8 + law.coupling * 7)
+    assert law.series_units(15) == pytest.approx(law.fixed + 15)
+    assert law.shunt_units(0) == pytest.approx(law.shunt * 15)
+    assert law.shunt_units(8) == pytest.approx(law.shunt * 7)
     assert law.shunt_units(15) == 0
 
     # Check that codes past either end move only the on cells
-    assert law.series_units(-1) == pytest.approx(11 + 0.01 * 15)
-    assert law.shunt_units(-1) == pytest.approx(0.055 * 15)
-    assert law.series_units(16) == pytest.approx(28)
+    assert law.series_units(-1) == pytest.approx(law.fixed - 1 + law.coupling * 15)
+    assert law.shunt_units(-1) == pytest.approx(law.shunt * 15)
+    assert law.series_units(16) == pytest.approx(law.fixed + 16)
     assert law.shunt_units(16) == 0
 
 
@@ -140,36 +143,58 @@ def test_law_takes_the_module_constants():
     assert (trim.BANK.fixed, trim.BANK.coupling, trim.BANK.shunt) == (
         trim.FIXED_UNITS, trim.OFF_COUPLING, trim.OFF_SHUNT
     )
-    assert trim.FIXED_UNITS == 12
+
+    # Check the fixed units against C0 of the schematic, to which the wiring adds less than a unit
+    schematic = (ROOT / "cells" / "cap_bank.sch").read_text()
+    c0_units = int(re.search(r"\{name=C0 [^}]*\bm=(\d+)", schematic).group(1))
+    print(f"fixed part {trim.FIXED_UNITS} units, C0 {c0_units} units")
+    assert c0_units <= trim.FIXED_UNITS < c0_units + 1
 
 
 def test_capacitance_follows_the_law():
     # Put the bank and the gate in series by hand at code 3, with 12 off cells
-    unit, gate = 110e-15, 0.76e-12
-    series = unit * (12 + 3 + 0.01 * 12)
-    shunt = unit * 0.055 * 12
+    unit, gate = TYPICAL.unit, TYPICAL.gate
+    series = unit * (trim.FIXED_UNITS + 3 + trim.OFF_COUPLING * 12)
+    shunt = unit * trim.OFF_SHUNT * 12
     expected = series * (gate + shunt) / (series + gate + shunt)
-    match = trim.InputMatch(unit, gate, 14e-9, trim.BankLaw(12, 0.01, 0.055))
+    match = trim.InputMatch(unit, gate, TYPICAL.inductance)
     assert match.capacitance(3) == pytest.approx(expected, rel=1e-12)
+
+
+def capacitance_steps(gate, law):
+    """The rise of the capacitance at each code step, for a unit of one and the gate in units."""
+    match = trim.InputMatch(1.0, gate, 1.0, law)
+    return [match.capacitance(code + 1) - match.capacitance(code) for code in range(15)]
 
 
 def least_falling_gate(law):
     """The least gate, in units, at which the resonance falls at every code step of the law."""
-    def last_step(gate):
-        match = trim.InputMatch(1.0, gate, 1.0, law)
-        return min(match.capacitance(code + 1) - match.capacitance(code) for code in range(15))
+    return brentq(lambda gate: min(capacitance_steps(gate, law)), 2.0, 20.0, xtol=1e-6)
 
-    return brentq(last_step, 2.0, 20.0, xtol=1e-6)
+
+LEAST_GATE = least_falling_gate(trim.BANK)
 
 
 def test_least_gate_for_a_falling_resonance():
-    least = least_falling_gate(trim.BANK)
-    print(f"the resonance falls at every step for a gate above {least:.3f} units, {least * 110:.1f} fF at 110 fF")
-    assert 6.1 < least < 6.35
+    print(
+        f"the resonance falls at every step for a gate above {LEAST_GATE:.3f} units, "
+        f"{LEAST_GATE * TYPICAL.unit * 1e15:.0f} fF at the typical chip's {TYPICAL.unit * 1e15:.0f} fF"
+    )
+
+    # Check that the bank's last step is the one that turns
+    below = capacitance_steps(0.99 * LEAST_GATE, trim.BANK)
+    above = capacitance_steps(1.01 * LEAST_GATE, trim.BANK)
+    print(f"last step {below[-1]:+.2e} units at 1% below it, {above[-1]:+.2e} at 1% above it")
+    assert below[-1] < 0 < min(below[:-1])
+    assert min(above) > 0
+
+    # Check that every chip's gate lies above it
+    for chip in CHIPS.values():
+        print(f"{chip.name}: gate {chip.gate / chip.unit:.2f} units")
+        assert chip.gate / chip.unit > LEAST_GATE
 
     # Check that without the off cells' shunt any gate gives a falling resonance
-    match = trim.InputMatch(1.0, 0.5, 1.0, trim.BankLaw(shunt=0))
-    assert all(match.capacitance(code + 1) > match.capacitance(code) for code in range(15))
+    assert min(capacitance_steps(0.5, trim.BankLaw(shunt=0))) > 0
 
 
 def chip_law(chip):
@@ -177,10 +202,9 @@ def chip_law(chip):
 
 
 SHORT_GATE = (
-    "with the provisional cell constants, a gate below 6.22 units (684 fF at 110 fF) lets the off cells' shunt "
-    "raise the resonance at the bank's last steps"
+    f"a gate below {LEAST_GATE:.2f} units ({LEAST_GATE * 110:.0f} fF beside the drawn 110 fF MIM) lets the off cells' "
+    f"shunt raise the resonance at the bank's last steps"
 )
-SHUNT_CHIP = CHIPS["shunt"]
 
 
 @pytest.mark.parametrize(
@@ -195,7 +219,8 @@ SHUNT_CHIP = CHIPS["shunt"]
     ],
 )
 def test_resonance_falls_as_the_code_rises(unit, gate, law):
-    match = trim.InputMatch(unit, gate, 13.9e-9, law)
+    print(f"gate {gate / unit:.2f} units, {LEAST_GATE:.3f} at least for a falling resonance")
+    match = trim.InputMatch(unit, gate, TYPICAL.inductance, law)
     resonances = [match.resonance(code) for code in CODES]
     steps = [(higher / lower - 1) * 100 for lower, higher in zip(resonances, resonances[1:])]
     print("steps % " + " ".join(f"{step:+.3f}" for step in steps))
@@ -213,31 +238,49 @@ def law_chip(unit, gate, inductance, law=trim.BANK):
     return trim_cases.Chip("law", unit, gate, inductance, 8, (), coupling=law.coupling, shunt=law.shunt)
 
 
+SHORT_GATE_RISES = (
+    f"0.55 pF beside 110 fF lies below {LEAST_GATE:.2f} units, where the off cells' shunt raises the resonance from "
+    f"code 8 to code 12, and the match step refuses a rising resonance"
+)
+RISING = pytest.mark.xfail(strict=True, raises=trim.TrimError, reason=SHORT_GATE_RISES)
+
+
 @pytest.mark.parametrize(
-    "gate, codes",
+    "unit, gate, codes",
     [
-        *((0.55e-12, codes) for codes in [(8, 4), (4, 8), (8, 12), (12, 4, 8)]),
-        *((0.76e-12, codes) for codes in [(8, 4), (8, 12), (12, 4, 8), (8, 9), (0, 15), (0, 5, 10, 15)]),
+        *(
+            pytest.param(110e-15, 0.55e-12, codes, marks=[RISING] if 12 in codes else [])
+            for codes in [(8, 4), (4, 8), (8, 12), (12, 4, 8)]
+        ),
+        *(
+            (TYPICAL.unit, TYPICAL.gate, codes)
+            for codes in [(8, 4), (8, 12), (12, 4, 8), (8, 9), (0, 15), (0, 5, 10, 15)]
+        ),
     ],
 )
-def test_separation_recovers_unit_and_gate(gate, codes):
-    match = trim.separate_gate(fits_of(law_chip(110e-15, gate, 13.9e-9), codes))
-    assert match.unit == pytest.approx(110e-15, rel=1e-9)
+def test_separation_recovers_unit_and_gate(unit, gate, codes):
+    match = trim.separate_gate(fits_of(law_chip(unit, gate, TYPICAL.inductance), codes))
+    print(f"codes {sorted(codes)}: unit {match.unit * 1e15:.3f} fF, gate {match.gate * 1e12:.4f} pF")
+    assert match.unit == pytest.approx(unit, rel=1e-9)
     assert match.gate == pytest.approx(gate, rel=1e-9)
-    assert match.inductance == pytest.approx(13.9e-9, rel=1e-12)
+    assert match.inductance == pytest.approx(TYPICAL.inductance, rel=1e-12)
     assert match.codes == tuple(sorted(codes))
     assert match.misfit < 1e-9
 
 
+def typical_law_chip():
+    return law_chip(TYPICAL.unit, TYPICAL.gate, TYPICAL.inductance)
+
+
 def test_separation_refuses_a_rising_resonance():
-    fits = fits_of(law_chip(110e-15, 0.76e-12, 13.9e-9), (4, 8))
+    fits = fits_of(typical_law_chip(), (4, 8))
     fits[4], fits[8] = fits[8], fits[4]
     with pytest.raises(trim.TrimError, match="does not fall as CTRIM rises"):
         trim.separate_gate(fits)
 
 
 def test_separation_refuses_a_step_at_one_code():
-    fits = fits_of(law_chip(110e-15, 0.76e-12, 13.9e-9), (4, 8, 12))
+    fits = fits_of(typical_law_chip(), (4, 8, 12))
     fits[8] = fits[12]
     with pytest.raises(trim.TrimError, match="does not fall as CTRIM rises"):
         trim.separate_gate(fits)
@@ -245,19 +288,27 @@ def test_separation_refuses_a_step_at_one_code():
 
 def test_separation_refuses_a_bank_without_a_gate():
     # Step the resonance as the bank alone would, which leaves the gate infinite
-    fits = {code: trim.SeriesRLC(50.0, 13.9e-9, 110e-15 * trim.BANK.series_units(code)) for code in (4, 8)}
+    bank = {code: TYPICAL.unit * trim.BANK.series_units(code) for code in (4, 8)}
+    fits = {code: trim.SeriesRLC(50.0, TYPICAL.inductance, capacitance) for code, capacitance in bank.items()}
     with pytest.raises(trim.TrimError, match="leave no room for a gate capacitance"):
         trim.separate_gate(fits)
 
 
 def test_three_codes_give_the_misfit_of_the_law():
-    # Fit the shunt chip's own cell with the module's law, whose shunt lies under 1% from the chip's
-    chip = CHIPS["shunt"]
-    exact = trim.separate_gate(fits_of(chip, (2, 4, 8)), chip_law(chip))
-    module = trim.separate_gate(fits_of(chip, (2, 4, 8)))
+    # Fit the shunt chip's drawn cell with the module's law, which rounds the cell's coupling and shunt
+    chip = SHUNT_CHIP
+    fits = fits_of(chip, chip.codes)
+    exact = trim.separate_gate(fits, chip_law(chip))
+    module = trim.separate_gate(fits)
+    print(f"coupling {chip.coupling:.4f} and shunt {chip.shunt:.4f} units in the chip's cell")
     print(f"misfit {exact.misfit:.2e} with the chip's cell, {module.misfit:.2e} with the module's")
-    assert exact.misfit < 1e-9
-    assert 1e-7 < module.misfit < 1e-4
+    assert exact.misfit < 1e-9 < module.misfit
+
+    # Check that the misfit tells the module's law from one whose shunt is off by a factor of 2
+    for scale in (0.5, 2):
+        scaled = trim.separate_gate(fits, replace(trim.BANK, shunt=trim.OFF_SHUNT * scale))
+        print(f"misfit {scaled.misfit:.2e} with {scale:g} times the module's shunt")
+        assert module.misfit < scaled.misfit / 10
 
 
 # Known minimum over the sixteen codes
@@ -288,14 +339,17 @@ def test_match_finds_the_brute_force_code(chip, codes):
     assert values["f_res_mhz"] == pytest.approx(crossing(chip, best) / 1e6, rel=2e-3)
 
 
-def test_chips_need_the_codes_they_were_made_for():
-    assert brute_force_code(CHIPS["typical"]) == 6
-    assert brute_force_code(CHIPS["high"]) == 11
-    assert brute_force_code(CHIPS["shunt"]) == 2
+@pytest.mark.parametrize("name", ["typical", "high", "shunt"])
+def test_chips_need_the_codes_they_were_made_for(name):
+    chip = CHIPS[name]
+    best = brute_force_code(chip)
+    print(f"{name}: tuned to code {chip.position:g}, brute force code {best}, {crossing(chip, best) / 1e6:.2f} MHz")
+    assert best == round(chip.position)
 
 
 def test_resonance_needing_code_17_clamps_to_15():
     chip = CHIPS["beyond15"]
+    print(f"code 17 at {crossing(chip, 17) / 1e6:.2f} MHz, code 15 at {crossing(chip, 15) / 1e6:.2f} MHz")
     assert brute_force_code(chip, range(25)) == 17
     assert brute_force_code(chip) == 15
 
@@ -308,6 +362,7 @@ def test_resonance_needing_code_17_clamps_to_15():
 
 def test_resonance_below_code_0_clamps_to_0():
     chip = CHIPS["below0"]
+    print(f"code -2 at {crossing(chip, -2) / 1e6:.2f} MHz, code 0 at {crossing(chip, 0) / 1e6:.2f} MHz")
     assert brute_force_code(chip, range(-6, 16)) == -2
     assert brute_force_code(chip) == 0
 
@@ -320,10 +375,10 @@ def test_resonance_below_code_0_clamps_to_0():
 
 def test_last_code_in_range_is_not_saturated():
     # 1.8 GHz lies between the predicted resonances of codes 14 and 15, nearer 15
-    chip = law_chip(110e-15, 0.76e-12, 13.9e-9)
-    match = trim.InputMatch(110e-15, 0.76e-12, 13.9e-9)
+    match = trim.InputMatch(TYPICAL.unit, TYPICAL.gate, TYPICAL.inductance)
     frequency = 0.3 * match.resonance(14) + 0.7 * match.resonance(15)
-    result = trim.trim_match(fits_of(chip, (8, 12)), frequency)
+    result = trim.trim_match(fits_of(typical_law_chip(), (8, 12)), frequency)
+    print(f"target {frequency / 1e6:.2f} MHz: code {result.code}, {result.resonance / 1e6:.2f} MHz")
     assert (result.code, result.saturated) == (15, False)
 
 
@@ -335,11 +390,11 @@ def chip_fits(chip, codes):
 
 
 def shunt_chip_fits(codes):
-    return chip_fits(CHIPS["shunt"], codes)
+    return chip_fits(SHUNT_CHIP, codes)
 
 
 def test_law_without_the_shunt_mispredicts_code_0():
-    chip = CHIPS["shunt"]
+    chip = SHUNT_CHIP
     fits = shunt_chip_fits((8, 4))
     true = crossing(chip, 0)
     with_shunt = trim.separate_gate(fits).resonance(0)
@@ -349,22 +404,34 @@ def test_law_without_the_shunt_mispredicts_code_0():
     print(f"code 0 at {true / 1e6:.2f} MHz, predicted from codes 8 and 4 {error_with:+.3f}% with the shunt, "
           f"{error_without:+.3f}% without")
     assert abs(error_with) < 0.05
-    assert -1.3 < error_without < -0.5
+
+    # Take the shunt-free law's error on a chip of the module's law without the pad
+    bare = trim.InputMatch(chip.unit, chip.gate, chip.inductance)
+    bare_fits = {code: trim.SeriesRLC(50.0, chip.inductance, bare.capacitance(code)) for code in (8, 4)}
+    expected = (trim.separate_gate(bare_fits, trim.BankLaw(shunt=0)).resonance(0) / bare.resonance(0) - 1) * 100
+    print(f"{expected:+.3f}% without the shunt on the module's law without the pad")
+
+    # Check within a factor of the square root of 2, which a cell with twice or half the shunt would leave
+    assert expected * 2 ** 0.5 < error_without < expected / 2 ** 0.5
 
 
 def test_law_without_the_shunt_picks_another_code():
     fits = shunt_chip_fits((8, 4))
-    assert trim.trim_match(fits).code == brute_force_code(CHIPS["shunt"]) == 2
-    assert trim.trim_match(fits, law=trim.BankLaw(shunt=0)).code == 1
+    best = brute_force_code(SHUNT_CHIP)
+    without = trim.trim_match(fits, law=trim.BankLaw(shunt=0)).code
+    print(f"brute force code {best}, code {without} without the shunt")
+    assert trim.trim_match(fits).code == best
+    assert without == best - 1
 
 
 def test_two_files_ask_for_a_third_code_when_the_shunt_moves_the_choice():
-    chip = CHIPS["shunt"]
+    chip = SHUNT_CHIP
+    best = brute_force_code(chip)
     result = run_trim(*s2p_arguments(chip, (8, 4)))
     assert result.returncode == trim.ASKS_FOR_A_CODE
-    assert result.stdout == "measure_ctrim = 2\n"
-    assert "the files at CTRIM 4 and 8 leave CTRIM 1 or 2 open" in result.stderr
-    assert "Measure CTRIM 2 as well and give all three files" in result.stderr
+    assert result.stdout == f"measure_ctrim = {best}\n"
+    assert f"the files at CTRIM 4 and 8 leave CTRIM {best - 1} or {best} open" in result.stderr
+    assert f"Measure CTRIM {best} as well and give all three files" in result.stderr
 
 
 @pytest.mark.parametrize("chip, codes", [("typical", (8, 4)), ("typical", (8, 12)), ("high", (8, 12))])
@@ -377,8 +444,8 @@ def test_two_files_settle_a_choice_that_the_shunt_does_not_move(chip, codes):
 
 def test_three_files_do_not_ask_again():
     result = trim.trim_match(shunt_chip_fits((8, 4, 2)))
-    print(f"open codes {result.open_codes}, misfit {result.match.misfit:.2e}")
-    assert result.code == 2
+    print(f"code {result.code}, open codes {result.open_codes}, misfit {result.match.misfit:.2e}")
+    assert result.code == brute_force_code(SHUNT_CHIP)
     assert result.code_to_measure is None
 
 
@@ -389,8 +456,10 @@ def test_shunt_spread_scales_the_shunt_both_ways():
         trim.trim_match(fits, law=trim.BankLaw(shunt=trim.OFF_SHUNT * scale), spread=0).code
         for scale in (0.5, 1, 1.5)
     }
+    best = brute_force_code(SHUNT_CHIP)
+    print(f"codes {sorted(codes)} with half, all and one and a half times the shunt")
     assert trim.SHUNT_SPREAD == 0.5
-    assert set(trim.trim_match(fits).open_codes) == codes == {1, 2}
+    assert set(trim.trim_match(fits).open_codes) == codes == {best - 1, best}
 
 
 # Bias step
@@ -535,7 +604,7 @@ def test_line_that_agrees_is_taken_silently():
     result = run_trim(*s2p_arguments(chip, (8, 4)))
     assert result.returncode == 0, result.stderr
     assert "code line" not in result.stderr
-    assert figures(result.stdout)["ctrim_code"] == 6
+    assert figures(result.stdout)["ctrim_code"] == brute_force_code(chip)
 
 
 @pytest.mark.parametrize("position", ["first", "second"])
@@ -682,19 +751,22 @@ class CaseSample:
 
 
 def test_bench_measures_the_third_code_that_the_match_step_asks_for():
-    chip = CHIPS["shunt"]
+    chip = SHUNT_CHIP
+    best = brute_force_code(chip)
     sample = CaseSample(chip)
-    match = trim_bench.trim_match(sample, 8, {8: CASES / chip.file_name(8), 4: CASES / chip.file_name(4)})
-    assert sample.measured == [(2, 8)]
-    assert match["ctrim_code"] == brute_force_code(chip) == 2
+    match = trim_bench.trim_match(sample, chip.itrim, {8: CASES / chip.file_name(8), 4: CASES / chip.file_name(4)})
+    print(f"measured {sample.measured}, code {match['ctrim_code']:.0f}, brute force code {best}")
+    assert sample.measured == [(best, chip.itrim)]
+    assert match["ctrim_code"] == best
 
 
 def test_bench_keeps_two_files_that_settle_the_code():
-    chip = CHIPS["typical"]
+    chip = TYPICAL
     sample = CaseSample(chip)
-    match = trim_bench.trim_match(sample, 8, {8: CASES / chip.file_name(8), 4: CASES / chip.file_name(4)})
+    match = trim_bench.trim_match(sample, chip.itrim, {8: CASES / chip.file_name(8), 4: CASES / chip.file_name(4)})
+    print(f"measured {sample.measured}, code {match['ctrim_code']:.0f}")
     assert sample.measured == []
-    assert match["ctrim_code"] == 6
+    assert match["ctrim_code"] == brute_force_code(chip)
 
 
 def test_bench_without_signoff_environment(tmp_path):

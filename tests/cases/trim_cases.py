@@ -2,10 +2,11 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 # Keep bytecode caches out of the project tree, since this runs as a script too.
 sys.dont_write_bytecode = True
@@ -15,6 +16,7 @@ from kowtrim.trim import FIRST_CODE, FIXED_UNITS, LAST_CODE, OFF_COUPLING, OFF_S
 
 HERE = Path(__file__).resolve().parent
 Z0 = 50.0
+TARGET = 1.8e9
 GRID = np.linspace(1.4e9, 2.3e9, 181)
 STAMP = "! Written by tests/cases/trim_cases.py, which writes every trim_ case; run it again rather than edit this file"
 
@@ -41,6 +43,9 @@ class Chip:
     pad_capacitance: float = 0.15e-12
     pad_resistance: float = 5.0
 
+    # The code, whole or between two, at which the inductance puts the crossing of Im(Zin) at 1.8 GHz
+    position: float = None
+
     def capacitance(self, code):
         """The bank of unit cells in series with the gate, each off cell a coupling and a shunt at G."""
         off_cells = LAST_CODE - min(max(code, FIRST_CODE), LAST_CODE)
@@ -62,21 +67,44 @@ class Chip:
         return f"trim_{self.name}_c{code}_i{self.itrim}.s2p"
 
 
-# The inductance of each chip puts 1.8 GHz near code 6, 11, 17, -2 and 2. Every gate lies above 6.2 units, below
-# which the bank's last step raises the resonance. The shunt chip holds the plan's unit cell, 6 fF from each bit
-# node to VSS and 1.1 fF across each off switch beside a unit of 110 fF, and needs a code where the off cells'
-# shunt moves the resonance most.
+def tuned(name, unit, gate, position, itrim, codes, **cell):
+    """A chip whose input crosses from capacitive to inductive at 1.8 GHz at the code position, whole or between two."""
+    chip = Chip(name, unit, gate, 1.0, itrim, codes, position=position, **cell)
+
+    # Start from the bank and the gate alone
+    alone = 1 / ((2 * np.pi * TARGET) ** 2 * chip.capacitance(position))
+
+    # Take the pad and the losses in
+    def reactance(inductance):
+        return replace(chip, inductance=inductance).input_impedance(TARGET, position).imag
+
+    return replace(chip, inductance=brentq(reactance, alone / 2, alone * 2, xtol=1e-24))
+
+
+# The drawn cell's bit node, 6.5 fF to VSS and 5.6 fF to LNA_IN beside its 110 fF MIM, seen from G as a coupling and a
+# shunt in units of the MIM
+CELL_MIM = 110e-15
+BIT_TO_VSS = 6.5e-15
+BIT_TO_INPUT = 5.6e-15
+DRAWN_CELL = {
+    "coupling": BIT_TO_INPUT / (CELL_MIM + BIT_TO_VSS + BIT_TO_INPUT),
+    "shunt": BIT_TO_VSS / (CELL_MIM + BIT_TO_VSS + BIT_TO_INPUT),
+}
+
+# The match step's own fit finds these chips' units at 79 to 88 fF and gates at 0.90 to 0.92 pF, since it takes
+# in the pad, as it finds 76 to 88 fF and 0.89 to 0.93 pF on the extracted core, so the resonance falls at every code
+# as the drawn bank's does. The inductance puts 1.8 GHz at the code that each name says, typical near the reset code
+# and high near 11, and a position between two codes counts that part of a cell as on. The shunt chip holds the
+# drawn cell in place of the law's rounded constants, and 1.8 GHz lies so near the middle of its step from code 1 to
+# code 2 that the off cells' shunt moves the choice.
 CHIPS = {
     chip.name: chip
     for chip in (
-        Chip("typical", unit=110e-15, gate=0.76e-12, inductance=14.18e-9, itrim=8, codes=(4, 8, 12)),
-        Chip("high", unit=99e-15, gate=0.74e-12, inductance=14.37e-9, itrim=11, codes=(8, 12)),
-        Chip("beyond15", unit=100e-15, gate=0.78e-12, inductance=13.36e-9, itrim=13, codes=(8, 12)),
-        Chip("below0", unit=121e-15, gate=0.80e-12, inductance=15.75e-9, itrim=3, codes=(4, 8)),
-        Chip(
-            "shunt", unit=110e-15, gate=0.72e-12, inductance=15.64e-9, itrim=8, codes=(2, 4, 8),
-            coupling=1.1 / 110, shunt=6 / 110,
-        ),
+        tuned("typical", unit=85e-15, gate=0.88e-12, position=6.8, itrim=8, codes=(4, 8, 12)),
+        tuned("high", unit=80e-15, gate=0.87e-12, position=10.8, itrim=11, codes=(8, 12)),
+        tuned("beyond15", unit=86e-15, gate=0.89e-12, position=17, itrim=13, codes=(8, 12)),
+        tuned("below0", unit=78e-15, gate=0.87e-12, position=-2, itrim=3, codes=(4, 8)),
+        tuned("shunt", unit=85e-15, gate=0.88e-12, position=1.545, itrim=8, codes=(2, 4, 8), **DRAWN_CELL),
     )
 }
 
