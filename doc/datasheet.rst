@@ -57,7 +57,7 @@ The macro is stable with VDD fed through 1 nH and 0.1 ohm from an ideal source a
 and VSS. The resistor damps the loop of the supply wires and the capacitor, so you should not add an undamped
 capacitor across VDD and VSS next to the macro without simulating the stability again.
 
-Ls returns on its own pin LSGND, whose 0.5 nH bond wire completes the 1.1 nH of degeneration. Bond LSGND to the
+Ls returns on its own pin LSGND, whose 0.5 nH bond wire completes the 1.0 nH of degeneration. Bond LSGND to the
 board's ground on its own wire. If it shares the VSS wire, the current of the output stage flows in the input loop
 and the wire's inductance adds to the degeneration, so both the stability and the input resonance change.
 
@@ -87,7 +87,7 @@ Performance
 -----------
 
 The table gives every row of the specification at the five corners at which the macro is signed off. The figures
-come from the full sign-off run of 24 December 2026 that ended at 04:36 UTC (`make signoff`, in
+come from the full sign-off run of 24 December 2026 that ended at 09:32 UTC (`make signoff`, in
 build/signoff/kowtrim_lna), with the trims at their reset codes 1000 except where the figure is taken after trim.
 "Extracted core" means ngspice on the core extracted from its layout with its wiring capacitance, and "model" means
 the behavioural model fitted to sweeps of that extracted core at the corner.
@@ -138,62 +138,86 @@ the behavioural model fitted to sweeps of that extracted core at the corner.
      - Limit
      - Source
    * - S21 at 1.8 GHz
-     - 16.07 dB
-     - 13.89 dB
-     - 15.92 dB
-     - 17.19 dB
+     - 16.09 dB
+     - 13.85 dB
+     - 15.94 dB
+     - 17.26 dB
      - 12.44 dB
      - at least 10 dB
      - extracted core
    * - Transient gain, -30 dBm at 1.8 GHz
-     - 16.04 dB
-     - 13.85 dB
-     - 15.88 dB
-     - 17.16 dB
+     - 16.06 dB
+     - 13.81 dB
+     - 15.90 dB
+     - 17.23 dB
      - 12.41 dB
      - at least 10 dB
      - extracted core
    * - Noise figure at 1.8 GHz
-     - 2.21 dB
+     - 2.20 dB
      - 3.04 dB
-     - 1.58 dB
-     - 1.48 dB
-     - 1.83 dB
+     - 1.59 dB
+     - 1.47 dB
+     - 1.84 dB
      - at most 4.5 dB
      - extracted core
    * - S11 at 1.8 GHz, reset codes
-     - -33.8 dB
-     - -30.4 dB
+     - -25.1 dB
      - -29.1 dB
-     - -33.5 dB
-     - -34.5 dB
+     - -21.5 dB
+     - -22.7 dB
+     - -21.3 dB
      - at most -8 dB
      - extracted core
    * - S11 at 1.8 GHz, after trim
-     - -35.3 dB
+     - -25.1 dB
      - -30.1 dB
-     - -51.4 dB
-     - -44.6 dB
-     - -41.2 dB
+     - -23.1 dB
+     - -22.4 dB
+     - -21.9 dB
      - at most -8 dB
      - extracted core
    * - Input resonance after trim
-     - +0.42%
-     - +0.03%
-     - -0.06%
-     - -0.20%
-     - -0.10%
+     - -0.27%
+     - -0.28%
+     - +0.07%
+     - -0.19%
+     - +0.22%
      - within ±1%
      - extracted core
+   * - Least fall of the resonance between adjacent CTRIM codes
+     - 7.14 MHz
+     - 7.57 MHz
+     - 6.75 MHz
+     - 6.80 MHz
+     - 7.71 MHz
+     - at least 2 MHz
+     - extracted core
    * - Least K, nine codes
-     - 245
+     - 240
      - 313
-     - 349
-     - 255
-     - 675
+     - 333
+     - 245
+     - 657
      - above 1
      - extracted core
    * - Greatest abs(Delta), nine codes
+     - 0.950
+     - 0.957
+     - 0.944
+     - 0.945
+     - 0.966
+     - below 1
+     - extracted core
+   * - Least K, bond wires
+     - 1.72
+     - 2.60
+     - 1.47
+     - 1.24
+     - 2.04
+     - above 1
+     - extracted core
+   * - Greatest abs(Delta), bond wires
      - 0.951
      - 0.957
      - 0.945
@@ -201,72 +225,56 @@ the behavioural model fitted to sweeps of that extracted core at the corner.
      - 0.967
      - below 1
      - extracted core
-   * - Least K, bond wires
-     - 1.94
-     - 2.74
-     - 1.74
-     - 1.49
-     - 2.24
-     - above 1
-     - extracted core
-   * - Greatest abs(Delta), bond wires
-     - 0.951
-     - 0.958
-     - 0.946
-     - 0.947
-     - 0.968
-     - below 1
-     - extracted core
    * - S21, bond wires
-     - 16.16 dB
-     - 14.10 dB
-     - 16.03 dB
-     - 17.20 dB
-     - 12.84 dB
+     - 16.06 dB
+     - 13.97 dB
+     - 15.93 dB
+     - 17.11 dB
+     - 12.76 dB
      - at least 10 dB
      - extracted core
    * - Start-up from EN
-     - 547 ns
-     - 474 ns
-     - 707 ns
-     - 632 ns
-     - 503 ns
+     - 544 ns
+     - 476 ns
+     - 697 ns
+     - 623 ns
+     - 502 ns
      - at most 1000 ns
      - extracted core
    * - Supply current with EN low
-     - 0.023 uA
-     - 0.039 uA
-     - 0.000 uA
-     - 0.008 uA
-     - 0.000 uA
+     - 0.0228 uA
+     - 0.0390 uA
+     - 0.0001 uA
+     - 0.0077 uA
+     - 0.0001 uA
      - at most 1 uA
      - extracted core
    * - IIP3
-     - -6.31 dBm
-     - -6.21 dBm
-     - -6.94 dBm
-     - -5.82 dBm
-     - -5.04 dBm
+     - -6.35 dBm
+     - -6.22 dBm
+     - -6.99 dBm
+     - -5.96 dBm
+     - -5.15 dBm
      - at least -10 dBm
      - model
    * - Model S21 against transistors
      - 0.15 dB
-     - 0.14 dB
+     - 0.13 dB
      - 0.16 dB
      - 0.16 dB
-     - 0.14 dB
+     - 0.13 dB
      - at most 0.5 dB
      - model
    * - Supply current after trim, 16 samples
-     - -1.62% to +1.59%
-     - -2.02% to +1.89%
-     - -1.63% to +1.16%
-     - -2.87% to +1.44%
+     - -1.86% to +2.20%
+     - -1.72% to +1.64%
+     - -2.05% to +1.93%
+     - -2.22% to +2.12%
      - not run
      - within ±5%
      - extracted core
 
-Power at the typical corner is 15.95 mW with EN high, against at most 23 mW, from the power bench of the same run
+Power at the typical corner is 15.99 mW with EN high, against at most 23 mW, from the power bench of the same run
 on the extracted core. The specification sets power on the schematic. The sign-off runs every bench on the
 extracted core, so the schematic's power was not run for this datasheet. The bias trim's 16 mismatch samples run at the first four
 corners only, as the specification's row sets. The fifth corner holds the nominal trim, whose codes are below.
@@ -280,27 +288,32 @@ corners only, as the specification's row sets. The fifth corner holds the nomina
      - Supply current after trim
    * - tt_1v20_27c
      - 8
-     - 6
-     - -0.29%
+     - 8
+     - +0.08%
    * - ss_1v08_85c
      - 9
-     - 7
-     - -1.23%
+     - 9
+     - -0.93%
    * - ss_1v08_m40c
      - 10
-     - 6
-     - -0.17%
+     - 7
+     - +0.93%
    * - ff_1v32_m40c
      - 7
-     - 6
-     - +0.38%
+     - 7
+     - +1.16%
    * - ss_1v08_m40c_bcs
      - 9
      - 9
-     - -1.61%
+     - -1.41%
 
-The stretch goals are a noise figure of at most 3.5 dB at typical, met at 2.21 dB, and an IIP3 of at least -5 dBm,
-missed at every corner (-5.04 dBm at best, at ss_1v08_m40c_bcs).
+The stretch goals are a noise figure of at most 3.5 dB at typical, met at 2.20 dB, and an IIP3 of at least -5 dBm,
+missed at every corner (-5.15 dBm at best, at ss_1v08_m40c_bcs).
+
+S12 at 1.8 GHz at the reset codes is -73.2 dB at tt_1v20_27c and -79.6 dB to -73.7 dB at the other corners with an
+ideal supply, from the sparam bench. Through the bond wires of the supply network above, the sparam_package bench
+gives -30.7 dB at tt_1v20_27c and -31.2 dB to -29.3 dB at the other corners, which is the figure to use for the
+leakage from the output back to the antenna on a board.
 
 Trim procedure
 --------------
@@ -327,20 +340,30 @@ with numpy, scipy and scikit-rf installed.
 
 4. At that ITRIM code, measure the S-parameters at CTRIM 8, and then at CTRIM 12 if the input resonance at CTRIM 8
    lies above 1.8 GHz, or at CTRIM 4 if it lies below. Cover at least five points within 4% of the resonance (the
-   trim bench sweeps 1.4 to 2.3 GHz in 5 MHz steps). Write each sweep as a Touchstone 1 file with a comment line
-   that names both codes, for example `! CTRIM 8 ITRIM 10`.
-5. Run the match step on the two files. It prints the CTRIM code, which you write.
+   trim bench sweeps 1.4 to 2.3 GHz in 5 MHz steps). Write each sweep as a Touchstone 1 file, as the network
+   analyser writes it.
+5. Run the match step on the two files, each given with the CTRIM code at which it was measured. It prints the
+   CTRIM code, which you write.
 
    ::
 
       python3 -m kowtrim.trim match --itrim 10 --s2p 8=c8.s2p --s2p 12=c12.s2p
 
-The match step fits a series RLC to the input impedance of each file near its resonance, separates the spread of
-the bank's MIM capacitors from the gate's capacitance through the two codes, and picks the code whose predicted
-resonance lies nearest 1.8 GHz. It counts the bank by the drawn bank's own law (the module kowtrim.bank_law,
-generated from the extracted core at tt_1v20_27c), because the bank does not step evenly: codes 7 and 8 give
-almost the same resonance, as the plot of the resonance against CTRIM shows. It refuses a file whose comment line names another CTRIM than its argument or
-another ITRIM than --itrim, so that files measured before the bias step cannot be used by mistake.
+6. If the match step prints `measure_ctrim = k` and exits with status 3 in place of a code, measure a third file at
+   CTRIM k and run the match step on all three files.
+
+A file may carry a comment line that names its codes, for example `! CTRIM 8 ITRIM 10`. The match step then
+refuses it if the codes differ from its arguments, so that files measured before the bias step cannot be used by
+mistake, and it refuses a file with two such lines. A file without the line is taken at the codes of the command
+line, and the step says so for each such file on its error stream.
+
+The match step fits a series RLC to the input impedance of each file near its resonance and separates the spread
+of the bank's MIM units from the gate's capacitance through the codes. It counts the bank as twelve fixed units
+plus one unit a code, and an off cell as a coupling of 0.045 units to LNA_IN and a shunt of 0.053 units at the
+gate, values of the drawn unit cell, and it fits only the unit and the gate. It then picks the code whose predicted
+resonance lies nearest 1.8 GHz. Two files cannot show whether a part's off cells load the gate more or less than
+the drawn cell does, so the step also predicts with half and with one and a half times that shunt, and asks for a
+third file when the code that it would pick moves.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +383,10 @@ another ITRIM than --itrim, so that files measured before the bias step cannot b
    * - match
      - f_res_mhz
      - input resonance predicted at that code
+   * - match
+     - measure_ctrim
+     - in place of ctrim_code, f_res_mhz and saturated, the CTRIM code of a third file to measure, with exit
+       status 3
    * - both
      - saturated
      - 1 when the best code lies outside 0 to 15 and the code was clamped to the end of the range
@@ -393,9 +420,60 @@ That current does not include the 50 uA into IREF.
    * - ss_1v08_m40c_bcs
      - 0.13 nA
 
-These figures come from the shutdown bench in the sign-off run of 24 December 2026 that ended at 04:36 UTC. The
+These figures come from the shutdown bench in the sign-off run of 24 December 2026 that ended at 09:32 UTC. The
 bench holds EN low from the start with the trims at their reset codes and averages the current into the VDD pin
 from 900 ns to 1 us of a transient.
+
+Views
+-----
+
+`make views` writes the macro's two-port S-parameters at every locked corner as Touchstone 1 files in build/views,
+one at the reset codes and one at the codes that the sign-off's trim chose at that corner, for your own system
+simulation. Each file names its corner, mode and codes in comment lines and carries the two-port noise parameters
+(minimum noise figure, optimum source reflection and noise resistance normalized to 50 ohm) in its noise block from
+1.6 to 2.0 GHz in 50 MHz steps. They come from a fit of ngspice noise runs of the extracted core at 13 source
+impedances at each frequency, with the source's noise at 290 K, whose worst error at any point was below 1e-7 dB.
+The figures below are the reset-code views at 1.8 GHz from the run of 24 December 2026 that ended at 09:36 UTC,
+on the codes of the sign-off run above. Read back with scikit-rf, each view gives the sign-off's S21 and noise
+figure into 50 ohm at its corner to the hundredth of a dB, and `make test` checks the typical view against the
+sign-off in every CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minimum noise figure
+     - Optimum source reflection
+     - Noise resistance
+     - Noise figure from 50 ohm
+   * - tt_1v20_27c
+     - 1.91 dB
+     - 0.334 at 0.5 degrees
+     - 21.0 ohm
+     - 2.20 dB
+   * - ss_1v08_85c
+     - 2.67 dB
+     - 0.343 at 1.5 degrees
+     - 31.9 ohm
+     - 3.04 dB
+   * - ss_1v08_m40c
+     - 1.42 dB
+     - 0.297 at -1.6 degrees
+     - 13.4 ohm
+     - 1.59 dB
+   * - ff_1v32_m40c
+     - 1.30 dB
+     - 0.303 at -1.0 degrees
+     - 12.4 ohm
+     - 1.47 dB
+   * - ss_1v08_m40c_bcs
+     - 1.70 dB
+     - 0.254 at 1.9 degrees
+     - 14.5 ohm
+     - 1.84 dB
+
+The optimum source impedance is nearly real, 84 ohm to 102 ohm, so the 50 ohm source for which the input is matched
+costs 0.14 dB to 0.37 dB against the minimum. The views hold the high-gain mode only.
 
 Curves
 ------

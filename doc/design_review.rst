@@ -52,7 +52,7 @@ the changed plan. Every finding listed here has its cover.
      - Rb3 tied to VDD moves the model's IIP3 by only 1 to 2 dB and would not fail iip3.
      - serious
      - The model's planted fault is Rq drawn ten times too large.
-     - Planted fault rq_ten_times against row iip3. The sign-off run of 24 December 2026 that ended at 04:36 UTC
+     - Planted fault rq_ten_times against row iip3. The sign-off run of 24 December 2026 that ended at 09:32 UTC
        caught it with a model IIP3 of -16.0 to -18.8 dBm over the five corners.
    * - R7
      - With a -30 dBm tone the supply current carries about ±7% of ripple, so a 5% start-up band never holds.
@@ -89,7 +89,7 @@ the changed plan. Every finding listed here has its cover.
      - Every ngspice run of one sample includes the same header, seed and netlist with the same instance lines,
        and varies only parameters and analyses, so every run draws the same mismatch.
      - Trim bench prints repeat_idd_delta_pct, the reset codes measured again in a separate ngspice run. It read
-       exactly 0 in all 69 runs of the sign-off run of 24 December 2026 that ended at 04:36 UTC, where a second chip
+       exactly 0 in all 69 runs of the sign-off run of 24 December 2026 that ended at 09:32 UTC, where a second chip
        would differ by percent.
 
 Review of the first cut
@@ -158,7 +158,7 @@ R19 to R23.
      - Ls and the RF source's ground share the VSS wire, which adds to the degeneration and costs about 1.2 dB of
        S21.
      - serious
-     - LSGND with its own 0.5 nH wire, counted in the 1.1 nH of degeneration.
+     - LSGND with its own 0.5 nH wire, counted in the degeneration of 1.0 nH.
      - Project rows k_package, delta_package and s21_package at every corner.
    * - R21
      - Replicas of one whole finger would still spread the code by about one code, and 64 samples would need code

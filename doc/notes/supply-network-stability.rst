@@ -23,3 +23,6 @@ at the slow corners by about 2 dB. The sparam_package bench then gives K of at l
 12.5 dB at the five corners on the schematic, in the `signoff sim` run of all benches at the five corners on
 24 December 2026. On the extracted core, the sign-off run of the README gives K of at least 1.49, at ff_1v32_m40c,
 and S21 of at least 12.84 dB through the bond wires.
+
+With the bank of unit cells the lumped Ls became 0.5 nH, so the wire completes 1.0 nH (note Unit cells that
+loaded the input).

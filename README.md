@@ -7,65 +7,70 @@ resonance, and a current DAC in the bias mirror sets the drain current, so a rec
 spread by writing codes instead of retuning the amplifier on each spin.
 
 ```
-RFIN --Lg--+ LNA_IN --[cap_bank C0 + CTRIM]-- G --M1--D1--M2-- TANK --+-- Lload -- VDD
-                                              |                       +-- Ct, Rq -- VDD
-                                             SRC --Ls-- LSGND         +--[Cc2]-- G3 --M3-- D3 --[Cdc]-- RFOUT
-                                                                                  |      Rd to VDD
-IREF, EN, ITRIM[3:0] --[bias_dac]-- VB1 --Rb1--> G        VB3 --Rb3--> G3
-                                                           VDD --Cdec 20 pF--Rdec 10 ohm-- VSS
+RFIN --Lg--+ LNA_IN --[cap_bank: C0, 15 cells]-- G --M1--D1--M2-- TANK --+-- Lload -- VDD
+                     CTRIM[3:0]                  |                       +-- Ct, Rq -- VDD
+                                                SRC --Ls-- LSGND         +--[Cc2]-- G3 --M3-- D3 --[Cdc]-- RFOUT
+                                                                                     |      Rd to VDD
+IREF, EN, ITRIM[3:0] --[bias_dac]-- VB1 --Rb1--> G           VB3 --Rb3--> G3
+                                                              VDD --Cdec 20 pF--Rdec 10 ohm-- VSS
 ```
 
-Lg, Ls and Lload are lumped models outside the core (Q of 10, 15 and 8 at 1.8 GHz). Ls returns on its own pin
-LSGND, whose 0.5 nH bond wire completes the 1.1 nH of degeneration, so that stage 2's current does not flow in the
-input loop. Every bench draws that wire.
+Lg, Ls and Lload are lumped models outside the core (11.62 nH, 0.5 nH and 5 nH, with Q of 10, 15 and 8 at
+1.8 GHz). Ls returns on its own pin LSGND, whose 0.5 nH bond wire completes the 1.0 nH of degeneration, so that
+stage 2's current does not flow in the input loop. Every bench draws that wire.
+
+The bank holds 12 fixed MIM units of 110 fF and 15 identical unit cells, the CTRIM bit of weight 2^k being 2^k
+cells. A cell is one MIM unit with its own 4 um single-finger switch, DC return and gate feed, so every part of the
+bank scales with the code and the input resonance falls at every step of the code.
 
 ## Results
 
-These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 that ended at 04:36 UTC,
+These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 that ended at 09:32 UTC,
 made by `make signoff` on the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its
 wiring capacitance and simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. IIP3 and the
 model's S21 come from the behavioural model, whose coefficients the model bench fits to sweeps of that extracted
 core at each corner. Typical is tt_1v20_27c with both trims at their reset code 1000. The worst column is over the
-five locked corners, ss_1v08_m40c_bcs among them. The datasheet (doc/datasheet.rst) gives every corner, the curves
-and the trim procedure for the tester.
+five locked corners, ss_1v08_m40c_bcs among them. The datasheet (doc/datasheet.rst) gives every corner, the curves,
+the views and the trim procedure for the tester.
 
 | Figure | Typical | Worst over the five corners | Limit |
 |---|---|---|---|
-| S21 at 1.8 GHz | 16.07 dB | 12.44 dB (ss_1v08_m40c_bcs) | at least 10 dB |
-| Transient gain, -30 dBm tone at 1.8 GHz | 16.04 dB | 12.41 dB (ss_1v08_m40c_bcs) | at least 10 dB |
-| Noise figure at 1.8 GHz | 2.21 dB | 3.04 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
-| S11 at 1.8 GHz, reset codes | -33.8 dB | -29.1 dB (ss_1v08_m40c) | at most -8 dB |
-| S11 at 1.8 GHz, after trim | -35.3 dB | -30.1 dB (ss_1v08_85c) | at most -8 dB |
-| Input resonance after trim | +0.42% | +0.42% (tt_1v20_27c) | within ±1% of 1.8 GHz (project row) |
-| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 245 | 245 (tt_1v20_27c) | above 1 |
-| Greatest abs(Delta), 0.1 to 10 GHz | 0.951 | 0.967 (ss_1v08_m40c_bcs) | below 1 |
-| Least K through the bond wires | 1.94 | 1.49 (ff_1v32_m40c) | above 1 (project row) |
-| Greatest abs(Delta) through the bond wires | 0.951 | 0.968 (ss_1v08_m40c_bcs) | below 1 (project row) |
-| S21 through the bond wires | 16.16 dB | 12.84 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
-| Supply current of every AC operating point | 13.29 mA | 12.37 mA (ss_1v08_m40c) | above 6.65 mA (project rows) |
-| Supply current after trim, 16 mismatch samples | -1.62% to +1.59% | -2.87% (ff_1v32_m40c sample 9) | within ±5% of 13.3 mA |
-| Power, enabled | 15.95 mW | | at most 23 mW |
-| Start-up from EN | 547 ns | 707 ns (ss_1v08_m40c) | at most 1 us |
+| S21 at 1.8 GHz | 16.09 dB | 12.44 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Transient gain, -30 dBm tone at 1.8 GHz | 16.06 dB | 12.41 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Noise figure at 1.8 GHz | 2.20 dB | 3.04 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
+| S11 at 1.8 GHz, reset codes | -25.1 dB | -21.3 dB (ss_1v08_m40c_bcs) | at most -8 dB |
+| S11 at 1.8 GHz, after trim | -25.1 dB | -21.9 dB (ss_1v08_m40c_bcs) | at most -8 dB |
+| Input resonance after trim | -0.27% | -0.28% (ss_1v08_85c) | within ±1% of 1.8 GHz (project row) |
+| Least fall of the input resonance from one CTRIM code to the next | 7.14 MHz | 6.75 MHz (ss_1v08_m40c) | at least 2 MHz (project row) |
+| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 240 | 240 (tt_1v20_27c) | above 1 |
+| Greatest abs(Delta), 0.1 to 10 GHz | 0.950 | 0.966 (ss_1v08_m40c_bcs) | below 1 |
+| Least K through the bond wires | 1.72 | 1.24 (ff_1v32_m40c) | above 1 (project row) |
+| Greatest abs(Delta) through the bond wires | 0.951 | 0.967 (ss_1v08_m40c_bcs) | below 1 (project row) |
+| S21 through the bond wires | 16.06 dB | 12.76 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
+| Supply current of every AC operating point | 13.33 mA | 12.39 mA (ss_1v08_m40c) | above 6.65 mA (project rows) |
+| Supply current after trim, 16 mismatch samples | -1.86% to +2.20% | -2.22% (ff_1v32_m40c sample 8) | within ±5% of 13.3 mA |
+| Power, enabled | 15.99 mW | | at most 23 mW |
+| Start-up from EN | 544 ns | 697 ns (ss_1v08_m40c) | at most 1 us |
 | Supply current with EN low | 0.023 uA | 0.039 uA (ss_1v08_85c) | at most 1 uA (project row) |
-| IIP3, tones at 1.8 and 1.805 GHz (model) | -6.31 dBm | -6.94 dBm (ss_1v08_m40c) | at least -10 dBm (-5 dBm stretch) |
-| Model S21 against the transistors | 0.15 dB | 0.16 dB (ss_1v08_m40c) | at most 0.5 dB |
+| IIP3, tones at 1.8 and 1.805 GHz (model) | -6.35 dBm | -6.99 dBm (ss_1v08_m40c) | at least -10 dBm (-5 dBm stretch) |
+| Model S21 against the transistors | 0.15 dB | 0.16 dB (ff_1v32_m40c) | at most 0.5 dB |
 
-S22 at typical is -11.2 dB and the input resonance at the reset codes is at 1792 MHz. The stretch goal for IIP3 is
-missed at every corner, by 0.04 dB at ss_1v08_m40c_bcs and by 1.94 dB at ss_1v08_m40c, because stage 2 sets the
-linearity. A two-tone transient of the transistors, run by `make two-tone`, gave IIP3 within 0.13 dB of the model
-at every corner (document Behavioural model).
+S22 at typical is -11.2 dB, S12 at 1.8 GHz is -73.2 dB with an ideal supply and -30.7 dB through the bond wires,
+and the input resonance at the reset codes is at 1795 MHz. The trim chose CTRIM 7 to 9 at the five corners. The
+stretch goal for IIP3 is missed at every corner, by 0.15 dB at ss_1v08_m40c_bcs and by 1.99 dB at ss_1v08_m40c,
+because stage 2 sets the linearity. The two-tone check of the model is in the document Behavioural model.
 
-The schematics alone, without the drawn core's wiring, put the input resonance near 2.1 GHz, so the trim codes and
-the match are judged on the extracted core only. The extraction that signoff makes by default, and that these rows
-judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the sparam and noise benches on the
-core extracted with wire resistance as well. Its run of 24 December 2026 at 01:56 UTC gave S21 of 15.59 dB and a
-noise figure of 2.89 dB at typical, and a worst S21 of 12.80 dB (ss_1v08_m40c_bcs) and noise figure of 3.75 dB
-(ss_1v08_85c), inside every limit. About 10 ohm of wiring in series with the input costs 0.55 dB to 0.71 dB of
-noise figure over the corners. The note Wire resistance in the drawn core gives the cause and what is still open.
+Against the sign-off of the first bank (run of 24 December 2026 at 04:36 UTC), S21 and the noise figure are as good
+or better at typical and at worst, the resonance falls at every code, and the least K through the bond wires fell
+from 1.49 to 1.24 at ff_1v32_m40c, above its limit of 1. The note Unit cells that loaded the input gives the
+trade.
 
-The capacitor bank does not step evenly: codes 7 and 8 give almost the same input resonance. The trim procedure
-counts the bank by its drawn law and picks the nearest code at every corner, but the bank itself is open in
-signoff/pending, and the note Trim one code off next to the bank's MSB step gives the cause.
+The schematics alone, without the drawn core's wiring, put the input resonance well above 1.8 GHz, so the trim
+codes and the match are judged on the extracted core only. The extraction that signoff makes by default, and that
+these rows judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the sparam and noise benches
+on the core extracted with wire resistance as well, and solves its input nets for their series resistance: 1.27 ohm
+at the reset code. Its run of 24 December 2026 that ended at 08:51 UTC put the noise figure 0.03 dB to 0.11 dB above
+the capacitance-only figure at every corner and S11 at -22 dB or lower (document Drawn core, section Extraction).
 
 ## Commands
 
@@ -76,7 +81,7 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages, netlists the schematics, draws the core and runs every bench at tt_1v20_27c on the extracted core, then prints the table of rows |
-| `make test` | installs the Python packages, netlists the schematics, draws the core, runs pytest and both sign-off configurations, then prints signoff/pending |
+| `make test` | installs the Python packages, netlists the schematics, draws the core, runs pytest, both sign-off configurations and the typical views' check, then prints signoff/pending |
 
 `.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. `make test`
 runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault) and then
@@ -100,9 +105,9 @@ These targets run outside CI, each into its own folder under build/:
 | `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners, and the series resistance of its input nets | Drawn core, sections Extraction and Input wiring |
 | `make two-tone` | the model bench beside a two-tone transient of the transistors, at the five locked corners | Behavioural model |
 | `make datasheet` | the datasheet's curves at the five locked corners, then every plot from the last sign-off and two-tone runs | Datasheet |
-| `make views` | Touchstone views with noise parameters at the reset and trimmed codes of each locked corner, into build/views | not written up yet |
-| `make views-check` | the typical views against the last sign-off's S21 and noise figure | not written up yet |
-| `make p1db` | the input 1 dB compression point from single-tone transients at the five locked corners | not written up yet |
+| `make views` | Touchstone views with noise parameters at the reset and trimmed codes of each locked corner, into build/views | Datasheet, section Views |
+| `make views-check` | the typical views against the last sign-off's S21 and noise figure, also part of `make test` | Datasheet, section Views |
+| `make p1db` | the input 1 dB compression point from single-tone transients at the five locked corners | Datasheet, section Compression and isolation |
 
 ## Drawn core
 
@@ -140,21 +145,22 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics: lna_stage1, cap_bank, bias_dac, lna_stage2, supply_decap |
-| cells/bias_dac_sch.py | generator of bias_dac.sch from its device table, which writes the schematic that is committed |
+| cells/bias_dac_sch.py, cells/cap_bank_sch.py | generators of bias_dac.sch from its device table and of cap_bank.sch from its unit cell, which write the schematics that are committed |
 | spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
 | layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, the plot script and the solver of the input nets' series resistance |
-| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, two_tone and curves, the model and trim command benches, the bias_dac block decks, the bank parasitics bench, the pin drivers and the post scripts |
-| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, bank parasitics, datasheet curves |
-| kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`) and the bank law with its generator |
+| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, bank, two_tone and curves, the model, trim, views and P1dB command benches, the bias_dac block decks, the pin drivers and the post scripts |
+| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, datasheet curves, views, P1dB |
+| kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`), the noise-parameter fit and the views' writer (`python3 -m kowtrim.views`), the compression point's measurement and an ngspice runner for the command benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their Touchstone and sweep cases and the planted faults |
 | doc/ | the datasheet and its plots with their script, the behavioural model, the design review table, the drawn core, the crossings and notes on each design failure |
 
 ## Status
 
-The core is drawn, passes DRC and LVS, and every row of the specification is met on the extracted core at the five
-locked corners, IIP3 and the model's agreement among them. Both configurations end SIGNOFF PASS, and both planted
-faults of the circuit (the CTRIM bit reversal and Rq ten times too large) and the layout fault are caught. The
-stretch goal for IIP3 is missed. signoff/pending keeps one open item, the uneven steps of the capacitor bank.
+The core is drawn, passes DRC and LVS, and every row of the specification and every project row is met on the
+extracted core at the five locked corners, IIP3 and the model's agreement among them. Both configurations end
+SIGNOFF PASS, and both planted faults of the circuit (the CTRIM bit reversal and Rq ten times too large) and the
+layout fault (one MSB cell on the LSB line) are caught. The stretch goal for IIP3 is missed. signoff/pending holds
+no open item.
 
 No package named in the plan was missing from the registries, so no substitute is used.
