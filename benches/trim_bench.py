@@ -1,8 +1,6 @@
 """Trim bench at one sample"""
 
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,7 @@ sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kowtrim import sparam, trim  # noqa: E402
+from kowtrim import ngspice, sparam, trim  # noqa: E402
 
 RESET_CODE = 8
 TARGET_IDD = 13.3e-3
@@ -22,30 +20,14 @@ SWEEP = "lin 181 1.4e9 2.3e9"
 # The source and the load are port sources, whose own 50 ohm stands in every analysis, so that the S-parameter
 # runs and the transients see exactly the same instance lines.
 CIRCUIT = """\
-* supplies and reference
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-
-* Ls return bond wire
-llsgnd lsgnd lsgnd_wire 0.5n
-rlsgnd lsgnd_wire 0 0.1
-
 * 50 ohm source and load
 vsrc rfin 0 dc 0 ac 1 portnum 1 z0 50
 xdut rfin rfout vdd 0 iref en ct3 ct2 ct1 ct0 it3 it2 it1 it0 lsgnd kowtrim_lna
 vload rfout 0 dc 0 ac 0 portnum 2 z0 50
 """
 
-ERROR = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|timestep too small|no such command|"
-    r"is not a valid .* line, ignored|^\s*undefined parameter|unable to open|too (few|many) parameters",
-    re.IGNORECASE | re.MULTILINE,
-)
-RESULT = re.compile(r"^result (\w+) = (\S*)\s*$", re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    """A run or a step of the bench that failed."""
+# Every ngspice run's output is read by the command benches' shared reader
+BenchError = ngspice.RunError
 
 
 def report(message):
@@ -102,25 +84,7 @@ def s_parameters(name):
 
 
 def read_results(name, done, log):
-    """The results that one ngspice run echoed, {name: [values]}, once its output shows no error."""
-    problems = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
-    if done.returncode != 0:
-        problems.insert(0, f"exit code {done.returncode}")
-    if problems:
-        raise BenchError(f"ngspice run {name} failed ({'; '.join(problems[:3])}); see {log}")
-    if "Transient op finished" in done.stdout:
-        report(f"note: run {name}: an operating point converged only by ngspice's transient fallback")
-
-    results = {}
-    for result, value in RESULT.findall(done.stdout):
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise BenchError(f"ngspice run {name} printed '{result} = {value}'; see {log}")
-        results.setdefault(result, []).append(number)
-    return results
+    return ngspice.read_results(name, done, log, report)
 
 
 def single(results, name, run):
@@ -147,31 +111,11 @@ class Sample:
         self.netlist = netlist
         self.operating_currents = []
 
-    def deck(self, name, control):
-        lines = [
-            f"kowtrim_lna trim bench, run {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{ROOT}/spice/kowtrim_lna.spice"',
-            f'.include "{ROOT}/benches/pins.inc"',
-            "",
-            CIRCUIT,
-            ".control",
-            "set num_threads=1",
-            "save vdd#branch v(rfin) vsrc#branch",
-            *control,
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-
     def run(self, name, control):
-        deck = self.folder / f"trim_{name}.sp"
-        log = self.folder / f"trim_{name}.log"
-        deck.write_text(self.deck(name, control))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(done.stdout + "\n* standard error\n" + done.stderr)
-        return read_results(name, done, log)
+        title = f"kowtrim_lna trim bench, run {name}"
+        control = ["save vdd#branch v(rfin) vsrc#branch", *control]
+        text = ngspice.deck(title, self.header, self.netlist, CIRCUIT, control)
+        return ngspice.run(self.folder, f"trim_{name}", text, report)
 
     def reset_codes(self):
         control = supply_transient(RESET_CODE, RESET_CODE) + operating_point(RESET_CODE, RESET_CODE)
@@ -250,13 +194,6 @@ def trim_match(sample, itrim, files):
 
 # Bench
 
-def environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
-    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-
-
 def trim_sample(sample):
     # Measure the reset codes
     idd_reset, s11_untrim = sample.reset_codes()
@@ -311,7 +248,7 @@ def trim_sample(sample):
 
 def main():
     try:
-        folder, header, netlist = environment()
+        folder, header, netlist = ngspice.environment()
         sample = Sample(folder, header, netlist)
         figures = trim_sample(sample)
     except (BenchError, OSError, sparam.TouchstoneError, sparam.ResonanceError) as error:

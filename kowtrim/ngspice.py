@@ -71,14 +71,18 @@ def operating_point():
 
 
 def run(folder, name, text, report):
-    """Run one deck in the folder and return what it echoed as 'result NAME = VALUE', {name: [values]}."""
+    """Run one deck in the folder and return what it echoed as 'result NAME = VALUE'."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)
     report(f"running ngspice on {path.name}")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + "\n* standard error\n" + done.stderr)
+    return read_results(name, done, log, report)
 
+
+def read_results(name, done, log, report):
+    """The results that one finished ngspice run echoed, {name: [values]}, once its output shows no error."""
     # Refuse any error in the output
     problems = [line.strip() for line in (done.stdout + done.stderr).splitlines() if ERROR.search(line)]
     if done.returncode != 0:
