@@ -338,6 +338,14 @@ with numpy, scipy and scikit-rf installed.
 
       python3 -m kowtrim.trim bias --idd 8=0.01290 --idd 10=0.01348
 
+   The bias step on one point takes the supply current as proportional to 14.2 + code, the design's law at
+   tt_1v20_27c. In the curves run of `make datasheet` that ended on 24 December 2026 at 09:43 UTC, a straight line
+   through the supply current at the 16 codes is proportional to 13.7 + code at one end and to 14.9 + code at the
+   other over the five corners, with steps of 4.4% to 4.6% of the reset current, and the one-point step picked the
+   code nearest 13.3 mA at every corner. A part whose offset lies between 12 and 16 gets the right code from one point. Outside
+   that range one point picks one code high, and mismatch moves a part's offset from its corner's, so measure the
+   second point whenever the first code is not 8. Two points find the nearest code at any offset from 10 to 19.
+
 4. At that ITRIM code, measure the S-parameters at CTRIM 8, and then at CTRIM 12 if the input resonance at CTRIM 8
    lies above 1.8 GHz, or at CTRIM 4 if it lies below. Cover at least five points within 4% of the resonance (the
    trim bench sweeps 1.4 to 2.3 GHz in 5 MHz steps). Write each sweep as a Touchstone 1 file, as the network
@@ -478,9 +486,9 @@ costs 0.14 dB to 0.37 dB against the minimum. The views hold the high-gain mode 
 Curves
 ------
 
-The S-parameter and stability plots come from the Touchstone files of the full sign-off run of 24 December 2026 that
-ended at 04:36 UTC, in build/signoff/kowtrim_lna. The noise figure, input resonance and supply current plots come from the
-curves run of `make datasheet` that ended on 24 December 2026 at 04:48 UTC, in build/datasheet. The curves run
+The S-parameter and stability plots come from the Touchstone files of the full sign-off run of 24 December 2026
+that ended at 09:32 UTC, in build/signoff/kowtrim_lna. The noise figure, input resonance and supply current plots
+come from the curves run of `make datasheet` that ended on 24 December 2026 at 09:43 UTC, in build/datasheet. The curves run
 gives the same noise figure at 1.8 GHz as the sign-off run at every corner. `make datasheet` repeats the curves run
 at the five corners and draws every plot below from it and from the last sign-off run.
 
@@ -507,7 +515,7 @@ Noise figure
    Noise figure at the reset codes from a 50 ohm source at 290 K into a noiseless 50 ohm load, from the curves run
    of 24 December 2026 in build/datasheet.
 
-The noise figure is least near 1.65 GHz at every corner, a little below 1.8 GHz, and is highest at ss_1v08_85c,
+The noise figure is least near 1.66 GHz at every corner, a little below 1.8 GHz, and is highest at ss_1v08_85c,
 where it is 3.04 dB at 1.8 GHz.
 
 Stability
@@ -523,7 +531,7 @@ Stability
    Least Rollett K and greatest abs(Delta) over the same nine codes with VDD and VSS through the bond wires named
    under Supply and ground, from the sign-off run of 24 December 2026 in build/signoff/kowtrim_lna.
 
-The supply and ground wires bring the least K down from above 200 to between 1.49 and 2.74, at 1.55 to 1.77 GHz.
+The supply and ground wires bring the least K down from above 200 to between 1.24 and 2.60, at 1.48 to 1.74 GHz.
 abs(Delta) is greatest at the lowest frequency, 0.1 GHz, where it stays below 0.97.
 
 Input resonance against CTRIM
@@ -534,10 +542,10 @@ Input resonance against CTRIM
    Frequency where the imaginary part of the input impedance crosses zero, at every CTRIM code with ITRIM at 8, from
    the curves run of 24 December 2026 in build/datasheet.
 
-A higher code lowers the resonance, from between 1906 and 1958 MHz at code 0 to between 1712 and 1734 MHz at code
-15, so every corner has a code within 1% of 1.8 GHz. The steps shrink toward the high codes and are smallest where
-a higher bit takes over from the lower ones. From code 7 to code 8 the resonance rises by 0.5 to 1.3 MHz at every
-corner, and from code 11 to code 12 it falls by only about 4 MHz.
+A higher code lowers the resonance at every step, from between 1914 and 1963 MHz at code 0 to between 1720 and
+1743 MHz at code 15, so every corner has a code within 1% of 1.8 GHz. The steps shrink from 22 to 26 MHz at the
+lowest code to 6.8 to 7.7 MHz at the highest, since each cell adds a smaller part of a larger bank, and the bank
+bench's row holds the least step at 2 MHz or more at every corner.
 
 Supply current against ITRIM
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -547,8 +555,8 @@ Supply current against ITRIM
    Supply current with EN high, IREF's 50 uA included, at every ITRIM code with CTRIM at 8, averaged from 900 ns to
    1 us after the rising edge of EN, from the curves run of 24 December 2026 in build/datasheet.
 
-The current rises in steps of about 0.6 mA a code, from between 7.7 and 9.0 mA at code 0 to between 16.1 and
-18.2 mA at code 15, so every corner has a code within 5% of 13.3 mA.
+The current rises in steps of about 0.6 mA a code, from between 7.7 and 9.1 mA at code 0 to between 16.2 and
+18.3 mA at code 15, so every corner has a code within 5% of 13.3 mA.
 
 Two tones
 ~~~~~~~~~
@@ -558,7 +566,7 @@ Two tones
    Output power of one tone and of its third-order product against the input power of each tone, from the
    behavioural model at tt_1v20_27c, with the transistors' tones and products at -30 dBm a tone (left), and the
    transistors' output spectrum over one 200 ns beat (right), from the two-tone run of make two-tone that ended on
-   24 December 2026 at 03:51 UTC, in build/two_tone.
+   24 December 2026 at 09:48 UTC, in build/two_tone.
 
 Behavioural model
 -----------------
@@ -569,7 +577,7 @@ coefficients come from single-tone sweeps of the extracted core at the corner. T
 stage 1's second-order products in stage 2. The document Behavioural model gives the equations and the sweep.
 
 The model's IIP3 is the figure that the specification judges. The two-tone run of `make two-tone` of 24 December
-2026, which ended at 03:51 UTC, put it within 0.13 dB of a two-tone transient of the transistors at every corner.
+2026 that ended at 09:48 UTC put it within 0.12 dB of a two-tone transient of the transistors at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -579,25 +587,25 @@ The model's IIP3 is the figure that the specification judges. The two-tone run o
      - Two-tone IIP3 of the transistors
      - Model S21 against the transistors
    * - tt_1v20_27c
-     - -6.31 dBm
-     - -6.42 dBm
+     - -6.35 dBm
+     - -6.43 dBm
      - -0.15 dB
    * - ss_1v08_85c
-     - -6.21 dBm
      - -6.22 dBm
-     - -0.14 dB
+     - -6.25 dBm
+     - -0.13 dB
    * - ss_1v08_m40c
-     - -6.94 dBm
      - -6.99 dBm
+     - -7.09 dBm
      - -0.16 dB
    * - ff_1v32_m40c
-     - -5.82 dBm
-     - -5.95 dBm
+     - -5.96 dBm
+     - -6.08 dBm
      - -0.16 dB
    * - ss_1v08_m40c_bcs
-     - -5.04 dBm
-     - -4.95 dBm
-     - -0.14 dB
+     - -5.15 dBm
+     - -5.06 dBm
+     - -0.13 dB
 
 The two-tone figure is the worse of the lower and upper products. Stage 2 sets the IIP3, so a receiver that follows
 the macro with more gain should budget its own linearity against an IIP3 of -7 dBm at the slow cold corner.
@@ -607,9 +615,9 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core lna_core, 433.8 by 263.2 um in the run of make layout of 24 December 2026 within make signoff,
+   The drawn core lna_core, 445.7 by 263.2 um in the run of make layout of 24 December 2026 within make signoff,
    drawn by the Magic Tcl scripts under layout/.
 
-The core holds both stages, the capacitor bank as a common-centroid array of MIM units with dummies on its edge,
-the bias DAC with its interdigitated units and the supply decoupling. Lg, Ls and Lload are outside it. The
-document Drawn core gives the placement and the matching.
+The core holds both stages, the capacitor bank as a common-centroid array of MIM units and unit cells with dummies
+on its edge, the bias DAC with its interdigitated units and the supply decoupling. Lg, Ls and Lload are outside it.
+The document Drawn core gives the placement and the matching.

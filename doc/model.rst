@@ -43,7 +43,7 @@ Each transient runs 30 ns at 32 steps a period, and the fit uses the last ten pe
 are fitted by least squares, so that the 1.16 V level of TANK does not leak into the small tones (see the note Stage gain
 lost in the harmonic sum). The tone's gain is fitted against A² with a fifth-order term, which is then dropped,
 so that the largest amplitude does not bias a3. In the sign-off run of 24 December 2026 that ended at 04:36 UTC,
-one corner took a median of 143 s on one core.
+on the first bank, one corner took a median of 143 s on one core.
 
 Agreement with the transistors
 ------------------------------
@@ -51,7 +51,8 @@ Agreement with the transistors
 `make two-tone` runs the model bench beside a two-tone transient of the transistors (benches/two_tone.sp): tones
 of -30 dBm each at 1.8 and 1.805 GHz, 60 ns to settle and then one 200 ns beat, whose spectrum falls on exact 5 MHz
 bins. IIP3 is the input power plus half the distance from each tone to its neighbouring third-order product, and the
-worse side is kept. The run of 24 December 2026, which ended at 03:51 UTC, gave the figures below.
+worse side is kept. The run of 24 December 2026 that ended at 09:48 UTC, on the core with the bank of unit cells,
+gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -63,55 +64,54 @@ worse side is kept. The run of 24 December 2026, which ended at 03:51 UTC, gave 
      - S21 on transistors
      - Model noise figure
    * - tt_1v20_27c
-     - -6.31 dBm
-     - -6.42 and -6.03 dBm
-     - 15.92 dB
-     - 16.07 dB
-     - 2.23 dB
+     - -6.35 dBm
+     - -6.43 and -6.06 dBm
+     - 15.95 dB
+     - 16.09 dB
+     - 2.21 dB
    * - ss_1v08_85c
-     - -6.21 dBm
-     - -6.22 and -5.76 dBm
-     - 13.75 dB
-     - 13.89 dB
+     - -6.22 dBm
+     - -6.25 and -5.86 dBm
+     - 13.71 dB
+     - 13.85 dB
      - 3.05 dB
    * - ss_1v08_m40c
-     - -6.94 dBm
-     - -6.99 and -6.83 dBm
-     - 15.76 dB
-     - 15.92 dB
-     - 1.59 dB
+     - -6.99 dBm
+     - -7.09 and -6.92 dBm
+     - 15.79 dB
+     - 15.94 dB
+     - 1.60 dB
    * - ff_1v32_m40c
-     - -5.82 dBm
-     - -5.95 and -5.54 dBm
-     - 17.03 dB
-     - 17.19 dB
-     - 1.49 dB
+     - -5.96 dBm
+     - -6.08 and -5.65 dBm
+     - 17.10 dB
+     - 17.26 dB
+     - 1.48 dB
    * - ss_1v08_m40c_bcs
-     - -5.04 dBm
-     - -4.95 and -4.30 dBm
+     - -5.15 dBm
+     - -5.06 and -4.38 dBm
      - 12.31 dB
      - 12.44 dB
-     - 1.84 dB
+     - 1.85 dB
 
-The model's IIP3 lies within 0.13 dB of the worse side of the two-tone test at every corner, and its S21 lies 0.14
-to 0.16 dB below the transistors'. The model's noise figure equals the noise bench's within 0.02 dB at the corners
-where both were run (2.21 dB at tt_1v20_27c and 3.04 dB at ss_1v08_85c in the sign-off run of 24 December 2026 at
-01:46 UTC).
+The model's IIP3 lies within 0.12 dB of the worse side of the two-tone test at every corner, and its S21 lies 0.13
+to 0.16 dB below the transistors'. The model's noise figure equals the noise bench's of the sign-off run of
+24 December 2026 that ended at 09:32 UTC within 0.02 dB at every corner.
 
 Cross term
 ----------
 
 The bench also prints the IIP3 with a memoryless cross term (a2,dc taken equal to a2) and with none. In the same run
-the memoryless form read -6.14 to -7.81 dBm, 0.39 to 1.19 dB below the two-tone test, and the form without the
-cross term read -3.82 to -6.02 dBm, 0.75 to 1.59 dB above it, as finding R22 expected. The memoryless form counts
+the memoryless form read -6.16 to -7.81 dBm, 0.31 to 1.10 dB below the two-tone test, and the form without the
+cross term read -3.86 to -6.05 dBm, 0.78 to 1.61 dB above it, as finding R22 expected. The memoryless form counts
 the difference products of stage 1 at their full weight, but Lload holds TANK near its DC level at 5 MHz, and the
-fit measures the shift of TANK's mean as only about a third of the second harmonic (a2,dc of -0.86 against abs(a2)
-of 2.69 at tt_1v20_27c). Taking that measured shift for the difference path brings the model to the two-tone test.
+fit measures the shift of TANK's mean as only about a third of the second harmonic (a2,dc of -0.84 against abs(a2)
+of 2.81 at tt_1v20_27c). Taking that measured shift for the difference path brings the model to the two-tone test.
 
 Limits
 ------
 
 Every corner meets the specification's IIP3 of at least -10 dBm. The stretch goal of -5 dBm is missed at every
-corner, by 0.04 dB at ss_1v08_m40c_bcs and by 1.94 dB at ss_1v08_m40c. Stage 2 sets the IIP3: referred to the
-input, its own IIP3 is -1.8 to -5.0 dBm, against +0.2 to +3.1 dBm for stage 1. Raising it would take less gain to
+corner, by 0.15 dB at ss_1v08_m40c_bcs and by 1.99 dB at ss_1v08_m40c. Stage 2 sets the IIP3: referred to the
+input, its own IIP3 is -1.8 to -4.9 dBm, against +0.2 to +3.1 dBm for stage 1. Raising it would take less gain to
 TANK or more current in M3.
