@@ -17,6 +17,10 @@ FREQUENCY = 1.8e9
 STEPS_PER_PERIOD = 64
 SETTLE_PERIODS = 72
 WINDOW_PERIODS = 16
+
+# A tone whose gain still moves after the settling is run once more with three times the settling, since the bias
+# lines of the slow cold corner with low resistors still drift at -10 dBm after 72 periods.
+LONG_SETTLE_PERIODS = 216
 REFERENCE_DBM = -50.0
 COARSE_DBM = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 REFINEMENTS = 4
@@ -45,9 +49,9 @@ class Sweep:
         self.netlist = netlist
         self.operating_currents = []
 
-    def control(self, amplitude, record):
+    def control(self, amplitude, record, settle_periods):
         step = 1 / (FREQUENCY * STEPS_PER_PERIOD)
-        stop = (SETTLE_PERIODS + 2 * WINDOW_PERIODS) / FREQUENCY
+        stop = (settle_periods + 2 * WINDOW_PERIODS) / FREQUENCY
         return (
             ["save vdd#branch v(src) v(rfout)", f"alterparam amplitude = {amplitude:.9g}"]
             + ngspice.set_codes(8, 8)
@@ -60,6 +64,13 @@ class Sweep:
         )
 
     def measure(self, level_dbm):
+        try:
+            return self.measure_settled(level_dbm, SETTLE_PERIODS)
+        except compression.UnsettledError as error:
+            report(f"{error}; running it again with {LONG_SETTLE_PERIODS} periods to settle")
+            return self.measure_settled(level_dbm, LONG_SETTLE_PERIODS)
+
+    def measure_settled(self, level_dbm, settle_periods):
         index = len(self.operating_currents)
         name = f"p1db_{index}"
         record = self.folder / f"{name}.txt"
@@ -67,14 +78,14 @@ class Sweep:
         amplitude = compression.source_amplitude(level_dbm)
         circuit = CIRCUIT.format(frequency=FREQUENCY)
         title = f"kowtrim_lna compression bench, {level_dbm:g} dBm"
-        control = self.control(amplitude, record.name)
+        control = self.control(amplitude, record.name, settle_periods)
         text = ngspice.deck(title, self.header, self.netlist, circuit, control)
         currents = ngspice.run(self.folder, name, text, report).get("idd_op_ma", [])
         if len(currents) != 1:
             raise ngspice.RunError(f"ngspice run {name} printed {len(currents)} operating points, not one")
         self.operating_currents.append(currents[0])
 
-        return compression.measure_record(record, level_dbm, FREQUENCY, SETTLE_PERIODS, WINDOW_PERIODS)
+        return compression.measure_record(record, level_dbm, FREQUENCY, settle_periods, WINDOW_PERIODS)
 
 
 def main():

@@ -483,6 +483,49 @@ sign-off in every CI run.
 The optimum source impedance is nearly real, 84 ohm to 102 ohm, so the 50 ohm source for which the input is matched
 costs 0.14 dB to 0.37 dB against the minimum. The views hold the high-gain mode only.
 
+Compression and isolation
+-------------------------
+
+The input 1 dB compression point comes from single-tone transients of the extracted core at 1.8 GHz at the reset
+codes, one ngspice run a level (`make p1db`). The bench measures the gain over two windows of 16 periods after 72
+periods of settling, refuses a gain that moves by more than 0.02 dB between them, and runs such a level once more
+with 216 periods. It steps the available input power from -30 dBm in 5 dB steps until the gain has fallen by more
+than 1 dB from its value at -50 dBm, then halves the interval four times. The run of 24 December 2026 that ended
+at 09:56 UTC gave the first four corners. At ss_1v08_m40c_bcs the gain at -10 dBm had not settled after 72
+periods in that run, so the corner was run again after the bench gained its longer second run, in a run that
+ended at 10:17 UTC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain
+     - Input P1dB
+     - Output P1dB
+   * - tt_1v20_27c
+     - 16.06 dB
+     - -15.9 dBm
+     - -0.8 dBm
+   * - ss_1v08_85c
+     - 13.82 dB
+     - -15.5 dBm
+     - -2.7 dBm
+   * - ss_1v08_m40c
+     - 15.90 dB
+     - -16.5 dBm
+     - -1.6 dBm
+   * - ff_1v32_m40c
+     - 17.22 dB
+     - -15.4 dBm
+     - +0.8 dBm
+   * - ss_1v08_m40c_bcs
+     - 12.41 dB
+     - -13.8 dBm
+     - -2.4 dBm
+
+The compression point lies 8.6 dB to 9.5 dB below the model's IIP3 at each corner, near the 9.6 dB of a purely
+third-order nonlinearity, and a blocker budget can take -16.5 dBm at the input as the lowest P1dB over the corners. S12 is given under Performance.
+
 Curves
 ------
 

@@ -16,6 +16,10 @@ class CompressionError(ValueError):
     """A record or a sweep that gives no compression point."""
 
 
+class UnsettledError(CompressionError):
+    """A record whose gain still moves from one window to the next."""
+
+
 @dataclass(frozen=True)
 class Point:
     """One tone: the level asked for, the available power measured at the source, and the transducer gain."""
@@ -71,7 +75,7 @@ def measure(level_dbm, time, source, output, frequency, settle_periods, window_p
     # Refuse a gain that still moves
     drift = gains[1] - gains[0]
     if abs(drift) > SETTLING_TOLERANCE_DB:
-        raise CompressionError(
+        raise UnsettledError(
             f"the gain at {level_dbm:g} dBm moves by {drift:+.4f} dB from one window to the next, "
             f"more than {SETTLING_TOLERANCE_DB} dB, so the output has not settled"
         )

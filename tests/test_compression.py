@@ -12,7 +12,7 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 
 from kowtrim import compression
-from kowtrim.compression import CompressionError
+from kowtrim.compression import CompressionError, UnsettledError
 from kowtrim.model import SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,8 +105,8 @@ def test_linear_amplifier_never_compresses():
 
 
 def test_unsettled_output():
-    # An output that still grows by 1% over a window has not settled
-    with pytest.raises(CompressionError, match="has not settled"):
+    # An output that still grows by 1% over a window has not settled, which the bench runs again
+    with pytest.raises(UnsettledError, match="has not settled"):
         sweep(lambda x: 6.0 * x, envelope=lambda t: 1 + 0.01 * t * FREQUENCY / WINDOW)
 
 
