@@ -84,14 +84,12 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | `make test` | installs the Python packages, netlists the schematics, draws the core, runs pytest, both sign-off configurations and the typical views' check, then prints signoff/pending |
 
 `.ci/run` installs the system packages that these use and calls `make test` on a clean build folder. `make test`
-runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault) and then
-`signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
-core, and the CTRIM and Rq faults). In the sign-off run named above, one trim sample on the extracted core took a
-median of 50 s of ngspice time, one model run 143 s and one S-parameter run 17 s, with eight runs at once on a
-machine with 8 cores. `make signoff` took 18.0 minutes of wall time for both configurations, of which the planted
-faults took 6.5 minutes. A clean-clone run of .ci/run with an empty HOME, on commit de7383d on the same machine,
-ended on 24 December 2026 at 05:10 UTC after 19.0 minutes in all, of which `make test` took 1133 s. It gave SIGNOFF
-PASS on both configurations, with every figure equal to that of the run named above.
+runs pytest, then `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault)
+and `signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
+core, and the CTRIM and Rq faults), and then `make views-check`, which writes the typical views and reads them back
+against that sign-off's S21 and noise figure. The sign-off run named above took 32.9 minutes of wall time for both
+configurations, while a 64-sample trim run shared the machine's 8 cores with it. The clean-clone run of .ci/run
+is recorded below.
 
 These targets run outside CI, each into its own folder under build/:
 
