@@ -149,7 +149,7 @@ def test_real_sources_only_fix_three_parameters():
 
 
 def test_no_real_optimum():
-    # Factors that fall as Gs falls lead to a negative Gopt squared
+    # Factors that fall as Gs falls give a negative Gopt squared
     factors = 1 + 0.5 * (ADMITTANCES.real / 0.02)
     with pytest.raises(NoiseFitError, match="no real optimum|not positive"):
         noise_parameters.fit(ADMITTANCES, factors)
