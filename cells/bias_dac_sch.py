@@ -9,19 +9,22 @@ OUT = parser.parse_args().output
 
 # sizes in um
 unit_w, unit_l = 1.0, 4.0       # DAC unit
-sw_w = 0.5                      # DAC switch finger
+sw_w = 1.0                      # DAC switch finger
 n_fixed, n_ref = 12, 20         # DAC fixed units, reference units (fixed plus the reset code)
-pu_w, pu_l = 8.0, 2.0           # PMOS mirror unit
-n_pd, n_p1, n_p3 = 10, 38, 82   # PMOS diode and replica feeds, in units
+cas_w, cas_l = 8.0, 0.6         # DAC cascode finger
 n_cas = 10                      # DAC cascode fingers
-cas_w, cas_l = 4.0, 0.3         # DAC cascode finger
+n_yb = 8                        # units of the YB diode
+pu_w, pu_l = 8.0, 2.0           # PMOS unit
+n_pc = 2                        # PMOS units of the cascode bias mirror
+n_cmp = 4                       # PMOS units of each comparator device
+n_cmp_n = 2                     # DAC units of each comparator sink
 finger_w, rep_l = 5.0, 0.13     # finger of M1, M2 and M3
 n_rep = 2                       # fingers in each replica of M1 and M3
-rf1 = (0.5, 12.0)               # rppd w, l
-rf3 = (0.5, 16.0)
+rref = (0.5, 75.9, 4)          # rsil w, l and series pieces of the reference resistor
+rcopy1 = (1.0, 79.6, 2)        # stage 1 replica's load
+rcopy3 = ((1.0, 72.5), (1.0, 61.0))   # stage 2 replica's load, above and below the tap
 cf1 = (30.0, 30.0)              # cap_cmim w, l
 cf3 = (30.0, 30.0)
-rcb = (0.5, 150.0)              # rhigh w, l
 
 def um(x):
     s = ('%.4f' % x).rstrip('0').rstrip('.')
@@ -29,14 +32,12 @@ def um(x):
 
 NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
 PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
-RPPD = 'sg13g2_pr/rppd.sym'
+RSIL = 'sg13g2_pr/rsil.sym'
 CMIM = 'sg13g2_pr/cap_cmim.sym'
-RHIGH = 'sg13g2_pr/rhigh.sym'
 PIN_OFF = {
     NMOS: {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     PMOS: {'D': (20, 30), 'G': (-20, 0), 'S': (20, -30), 'B': (20, 0)},
-    RPPD: {'P': (0, -30), 'M': (0, 30)},
-    RHIGH: {'P': (0, -30), 'M': (0, 30)},
+    RSIL: {'P': (0, -30), 'M': (0, 30)},
     CMIM: {'P': (0, -30), 'M': (0, 30)},
 }
 
@@ -48,14 +49,20 @@ def mos(name, sym, x, y, d, gt, s, b, w, l, ng, why):
                         why=why))
 
 def res(name, x, y, a, b, w, l, why):
-    devices.append(dict(name=name, sym=RPPD, x=x, y=y, pins={'P': a, 'M': b},
-                        attr=f'name={name} w={um(w)} l={um(l)} model=rppd body=VSS spiceprefix=X b=0 m=1',
+    devices.append(dict(name=name, sym=RSIL, x=x, y=y, pins={'P': a, 'M': b},
+                        attr=f'name={name} w={um(w)} l={um(l)} model=rsil body=VSS spiceprefix=X b=0 m=1',
                         why=why))
 
 def cap(name, x, y, a, b, w, l, why):
     devices.append(dict(name=name, sym=CMIM, x=x, y=y, pins={'P': a, 'M': b},
                         attr=f'name={name} model=cap_cmim w={um(w)} l={um(l)} m=1 spiceprefix=X',
                         why=why))
+
+def chain(prefix, x, y, top, bottom, size, why):
+    w, l, pieces = size
+    nets = [top] + [f'{prefix}_{k}' for k in range(1, pieces)] + [bottom]
+    for k in range(pieces):
+        res(f'{prefix}{k}', x + 300 * k, y, nets[k], nets[k + 1], w, l, why if k == 0 else '')
 
 # enable buffers
 mos('MPE1', PMOS, 0, -1300, 'ENB', 'EN', 'VDD', 'VDD', 1.0, 0.13, 1, 'minimum inverter, drives only gates')
@@ -81,52 +88,67 @@ for tag, count, gate in (('F', n_fixed, 'ENI'), ('0', 1, 'ITRIM0'), ('1', 2, 'IT
     mos('MU' + tag, NMOS, x, 100, node, 'IREF', 'VSS', 'VSS', count * unit_w, unit_l, count,
         what + '\nunit 1u/4u: 1.6% sigma a unit, moderate inversion')
     mos('MS' + tag, NMOS, x, -200, 'SUM', gate, node, 'VSS', count * sw_w, 0.13, count,
-        'one 0.5u finger a unit, so every unit\nsees the same switch drop')
+        'one 1u finger a unit: a 0.5u finger left\nthe DAC 1.6% short at 1.08 V and ss, -40 C')
     x += 900
 
-# common cascode and its bias stack
-mos('MCAS', NMOS, 4500, -200, 'PG', 'VC', 'SUM', 'VSS', n_cas * cas_w, cas_l, n_cas,
-    'holds SUM near the diode voltage of MREF,\nso the DAC ratio stays within -2.7% to +0.8%\nover the corners; 10 copies of MC2')
-mos('MPC', PMOS, 4500, -1300, 'VC', 'PG', 'VDD', 'VDD', pu_w, pu_l, 1,
-    'one PMOS unit: IDAC/10 into the stack')
-mos('MENC', PMOS, 5400, -1300, 'RT', 'ENB', 'VDD', 'VDD', 0.5, 0.13, 1, 'cuts RCB when disabled')
-devices.append(dict(name='RCB', sym=RHIGH, x=5400, y=-1050, pins={'P': 'RT', 'M': 'VC'},
-                    attr=f'name=RCB w={um(rcb[0])} l={um(rcb[1])} model=rhigh body=VSS spiceprefix=X b=0 m=1',
-                    why='about 440k: 1 uA start-up current,\nwithout it VC and the DAC can rest at zero'))
+# DAC cascode and its bias
+mos('MCAS', NMOS, 4500, -200, 'VRT', 'VC', 'SUM', 'VSS', n_cas * cas_w, cas_l, n_cas,
+    'holds SUM while VRT follows VDD; L=0.6u\nhalves the pull of VRT on SUM against 0.3u')
 mos('MC2', NMOS, 4500, -800, 'VC', 'VC', 'YB', 'VSS', cas_w, cas_l, 1,
-    'MCAS density at IDAC/10')
-mos('MOFFC', NMOS, 5400, -800, 'VC', 'ENB', 'VSS', 'VSS', 0.5, 0.13, 1,
-    'clears VC when disabled, so every\nstart-up begins from the same state')
-mos('MB2', NMOS, 4500, -500, 'YB', 'YB', 'VSS', 'VSS', 2 * unit_w, unit_l, 2,
-    'two DAC units at IDAC/10: YB copies\nthe diode voltage of MREF')
+    'one MCAS finger at 5 uA, MCAS density\nat the reset code')
+mos('MB2', NMOS, 4500, -500, 'YB', 'YB', 'VSS', 'VSS', n_yb * unit_w, unit_l, n_yb,
+    '8 DAC units at 5 uA set SUM near 0.4 V,\nwhich leaves VC room below VDD at 1.08 V')
+mos('MOFFC', NMOS, 5400, -800, 'VC', 'ENB', 'VSS', 'VSS', 0.5, 0.13, 1, 'clears VC when disabled')
+mos('MTC', NMOS, 5400, 100, 'PC', 'IREF', 'VSS', 'VSS', n_pc * unit_w, unit_l, n_pc,
+    '2 DAC units: 5 uA from IREF, so the\ncascode bias does not move with VDD')
+mos('MPCD', PMOS, 5400, -1300, 'PC', 'PC', 'VDD', 'VDD', n_pc * pu_w, pu_l, n_pc,
+    '2 PMOS units, 0.16 V of room at 1.08 V')
+mos('MPC', PMOS, 6300, -1300, 'VC', 'PC', 'VDD', 'VDD', n_pc * pu_w, pu_l, n_pc, 'copies 5 uA into MC2 and MB2')
 
-# PMOS mirror to the replicas
-mos('MPD', PMOS, 0, 500, 'PG', 'PG', 'VDD', 'VDD', n_pd * pu_w, pu_l, n_pd,
-    '10 units of 8u/2u, 5 uA each: low Vov\nleaves MP3 in saturation at ss_1v08_m40c,\nL=2u for output resistance')
-mos('MOFFP', PMOS, 900, 500, 'PG', 'ENI', 'VDD', 'VDD', 1.0, 0.13, 1, 'pulls PG to VDD when disabled')
-mos('MP1', PMOS, 1800, 500, 'R1', 'PG', 'VDD', 'VDD', n_p1 * pu_w, pu_l, n_p1,
-    '38 units: 190 uA into MR1 at code 8')
-mos('MP3', PMOS, 2700, 500, 'R3', 'PG', 'VDD', 'VDD', n_p3 * pu_w, pu_l, n_p3,
-    '82 units: 410 uA into MR3 at code 8,\nset for 13.3 mA from the supply at\ntt_1v20_27c')
+# reference resistor on the DAC's current
+chain('RR', 0, 500, 'VDD', 'VRT', rref,
+      'rsil like Rd, 4.1k in four pieces: 0.21 V\nat the reset code, the drop each replica\'s\n'
+      'load must match, and its temperature\ncoefficient cancels against theirs')
 
-# replicas of M1, M2 and M3
-mos('MR2', NMOS, 1800, 850, 'R1', 'VDD', 'R1DRAIN', 'VSS', finger_w, rep_l, 1,
-    'one 5u finger of M2 at its density, gate on\nVDD like M2, so MR1 sees the drain voltage\nof M1 at every corner')
-mos('MR1', NMOS, 1800, 1150, 'R1DRAIN', 'R1', 'VSS', 'VSS', n_rep * finger_w, rep_l, n_rep,
-    'two whole 5u fingers of M1, L=0.13u, at its\ndensity: 3.4 mV threshold sigma, and M1\n'
-    'carries 32 times MR1 within -2% to +4%\nover the corners')
-mos('MR3', NMOS, 2700, 1150, 'R3', 'R3', 'VSS', 'VSS', n_rep * finger_w, rep_l, n_rep,
-    'two whole 5u fingers of M3, L=0.13u: M3 runs\n1% to 11% above this density over the\n'
-    'corners, since its drain sits above its gate')
+# replica of stage 1: M2's finger at VDD on two fingers of M1
+res('RS0', 0, 900, 'VDD', 'RS_1', rcopy1[0], rcopy1[1],
+    'rsil, 1.1k in two pieces: 0.21 V at 190 uA')
+res('RS1', 300, 900, 'RS_1', 'X1', rcopy1[0], rcopy1[1], '')
+mos('MR2', NMOS, 1200, 900, 'X1', 'VDD', 'Z1', 'VSS', finger_w, rep_l, 1,
+    'one 5u finger of M2 at its density, gate\non VDD like M2, so Z1 follows D1 of M1')
+mos('MR1', NMOS, 1200, 1200, 'Z1', 'VB1', 'VSS', 'VSS', n_rep * finger_w, rep_l, n_rep,
+    'two whole 5u fingers of M1, L=0.13u,\nat its density and its drain voltage')
 
-# output filters and shutdown
-res('RF1', 1800, 1550, 'R1', 'VB1', rf1[0], rf1[1],
-    '6.4k: with 1/gm of MR1, CF1 and the 2.5 pF\nbehind Rb1 set the start-up of VB1')
-cap('CF1', 1800, 1800, 'VB1', 'VSS', cf1[0], cf1[1], '1.35 pF, 0.15 nV/rtHz left at 1.8 GHz')
-mos('MOFF1', NMOS, 1800, 2050, 'VB1', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB1 and CF1 when disabled')
-res('RF3', 2700, 1550, 'R3', 'VB3', rf3[0], rf3[1],
-    '8.5k: M3 gate load is lighter, so a\nlarger R for the same settling as VB1')
-cap('CF3', 2700, 1800, 'VB3', 'VSS', cf3[0], cf3[1], '1.35 pF, same as CF1')
+# replica of stage 2 with 15 times Rd, compared at its tap
+res('RDA', 2100, 900, 'VDD', 'X3T', rcopy3[0][0], rcopy3[0][1],
+    'rsil, 0.51k: the tap sits 0.21 V down')
+res('RDB', 2100, 1200, 'X3T', 'X3', rcopy3[1][0], rcopy3[1][1],
+    'rsil, 0.42k: with RDA 15 times Rd,\nso X3 follows D3 of M3')
+mos('MR3', NMOS, 2700, 1200, 'X3', 'VB3', 'VSS', 'VSS', n_rep * finger_w, rep_l, n_rep,
+    'two whole 5u fingers of M3, L=0.13u,\none fifteenth of M3 at its drain voltage')
+
+# comparators: MPR sets GP from VRT, MPA mirrors its current into MNA, MPB1 and MPB3 compare X1 and X3T with VRT
+mos('MPR', PMOS, 3600, 500, 'GP', 'GP', 'VRT', 'VDD', n_cmp * pu_w, pu_l, n_cmp,
+    '4 PMOS units on one DAC unit: 2.5 uA,\nweak inversion')
+mos('MTR', NMOS, 3600, 800, 'GP', 'IREF', 'VSS', 'VSS', unit_w, unit_l, 1, 'one DAC unit, 2.5 uA')
+mos('MPA', PMOS, 4500, 500, 'NA', 'GP', 'VRT', 'VDD', n_cmp * pu_w, pu_l, n_cmp,
+    'takes the reference current at VRT,\ninterdigitated with MPB1 and MPB3')
+mos('MNA', NMOS, 4500, 800, 'NA', 'NA', 'VSS', 'VSS', n_cmp_n * unit_w, unit_l, n_cmp_n,
+    '2 DAC units: its drain sits near MNB1\'s\nand MNB3\'s, so no pair moves with VDD')
+mos('MPB1', PMOS, 5400, 500, 'VB1', 'GP', 'X1', 'VDD', n_cmp * pu_w, pu_l, n_cmp,
+    'common gate on X1: VB1 rises while\nthe replica carries less than its share')
+mos('MNB1', NMOS, 5400, 800, 'VB1', 'NA', 'VSS', 'VSS', n_cmp_n * unit_w, unit_l, n_cmp_n, 'sinks what MPA takes')
+mos('MPB3', PMOS, 6300, 500, 'VB3', 'GP', 'X3T', 'VDD', n_cmp * pu_w, pu_l, n_cmp,
+    'common gate on X3T, as MPB1')
+mos('MNB3', NMOS, 6300, 800, 'VB3', 'NA', 'VSS', 'VSS', n_cmp_n * unit_w, unit_l, n_cmp_n, 'sinks what MPA takes')
+mos('MOFFP', PMOS, 3600, -1300, 'GP', 'ENI', 'VDD', 'VDD', 1.0, 0.13, 1,
+    'pulls GP to VDD when disabled, so no\ncomparator conducts')
+
+# outputs: compensation, filters and shutdown
+cap('CF1', 1200, 1600, 'VB1', 'VSS', cf1[0], cf1[1],
+    '1.35 pF sets the loop\'s one pole: 7 to 14 MHz\nof unity gain, 0.15 nV/rtHz at 1.8 GHz')
+mos('MOFF1', NMOS, 1200, 2050, 'VB1', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB1 and CF1 when disabled')
+cap('CF3', 2700, 1600, 'VB3', 'VSS', cf3[0], cf3[1], '1.35 pF, same as CF1')
 mos('MOFF3', NMOS, 2700, 2050, 'VB3', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB3 and CF3 when disabled')
 
 lines = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
@@ -134,7 +156,8 @@ lines = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S
          'T {enable buffers} 0 -1450 0 0 0.4 0.4 {}',
          'T {reference diode and binary DAC} 0 -750 0 0 0.4 0.4 {}',
          'T {DAC cascode and its bias} 4500 -1450 0 0 0.4 0.4 {}',
-         'T {PMOS mirror, replicas and filters} 0 380 0 0 0.4 0.4 {}']
+         'T {reference resistor, replicas at the drain voltages of M1 and M3, comparators} 0 380 0 0 0.4 0.4 {}',
+         'T {compensation and shutdown} 1200 1450 0 0 0.4 0.4 {}']
 label = 0
 
 def lab(x, y, net, right):
@@ -149,7 +172,7 @@ for dev in devices:
     for pin, net in dev['pins'].items():
         px, py = PIN_OFF[dev['sym']][pin]
         ax, ay = x + px, y + py
-        if dev['sym'] in (RPPD, CMIM, RHIGH):
+        if dev['sym'] in (RSIL, CMIM):
             ex, ey = ax - 40, ay
             lines.append(f'N {ax} {ay} {ex} {ay} {{lab={net}}}')
             lines.append(lab(ex, ey, net, False))
