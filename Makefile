@@ -16,7 +16,7 @@ TRIM_RUN ?= $(SIGNOFF_RUN)
 VIEW_CORNERS ?= $(CORNERS)
 PYTHON ?= python3
 
-.PHONY: setup netlist layout sim crossings bias-decks trim64 rc-check two-tone datasheet views views-check p1db \
+.PHONY: setup netlist layout sim crossings held-crossings bias-decks trim64 rc-check two-tone datasheet views views-check p1db \
 	test pytest signoff pending clean
 
 # Install the Python packages once, then only when the list changes
@@ -60,6 +60,12 @@ crossings: setup netlist layout
 	signoff sim sweeps/crossings.toml sparam sparam_package noise function --corner $(CROSSINGS) --samples 0 --out build/crossings
 	signoff sim sweeps/bias_dac_crossings.toml bias_dac_step bias_dac_startup --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings_bias_dac
 	cat build/crossings/spec/table.md build/crossings_bias_dac/spec/table.md
+
+# Hold the ITRIM code of a trim at 1.2 V and 27 C where supply and temperature pull the bias furthest, outside CI
+held-crossings: setup netlist layout
+	signoff sim sweeps/held_crossings.toml bias_held --corner x_ff_1v32_85c,x_ff_1v08_m40c --samples 16 -j 4 \
+		--out build/held_crossings
+	cat build/held_crossings/spec/table.md
 
 # Run the bias_dac block decks at every corner, outside CI
 bias-decks: setup netlist

@@ -1,6 +1,7 @@
 """Trim bench at one sample"""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,10 @@ RESET_CODE = 8
 TARGET_IDD = 13.3e-3
 TARGET_FREQUENCY = 1.8e9
 SWEEP = "lin 181 1.4e9 2.3e9"
+
+# The tester trims each part once, at these, and the part keeps its codes at every supply and temperature
+TESTER_VDD = 1.2
+TESTER_TEMP = 27
 
 # The source and the load are port sources, whose own 50 ohm stands in every analysis, so that the S-parameter
 # runs and the transients see exactly the same instance lines.
@@ -145,6 +150,26 @@ class Sample:
         results = self.run(name, supply_transient(ctrim, itrim))
         return single(results, "idd_avg", name)
 
+    def static_current(self, name, ctrim, itrim):
+        """The supply current of the operating point, as a tester reads it at rest."""
+        results = self.run(name, operating_point(ctrim, itrim))
+        current = single(results, "idd_op_ma", name)
+        self.operating_currents.append(current)
+        return current * 1e-3
+
+
+def tester_header(header, folder):
+    """Write the corner's header at the tester's supply and temperature, keeping its process, passives and seed."""
+    text = header.read_text()
+    for pattern, line in ((r"^\.temp\s+\S+\s*$", f".temp {TESTER_TEMP}"),
+                          (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TESTER_VDD}")):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{header} holds {count} lines like '{line}' where one was expected")
+    path = folder / "header_tester.spice"
+    path.write_text(text)
+    return path
+
 
 # Trim procedure
 
@@ -246,11 +271,47 @@ def trim_sample(sample):
     }
 
 
+def held_bias(tester, part):
+    """Trim the bias on the tester, then read the part's supply current at its own corner with that code held."""
+    # Trim at the tester's supply and temperature, one point and then two, as the procedure says
+    idd_reset = tester.static_current("tester_reset", RESET_CODE, RESET_CODE)
+    reset_point = f"{RESET_CODE}={idd_reset:.9g}"
+    bias = trim_step("bias", "--idd", reset_point, "--target", f"{TARGET_IDD:g}")
+    itrim = whole_code(bias, "itrim_code")
+    report(f"tester at {TESTER_VDD} V and {TESTER_TEMP} C: {idd_reset * 1e3:.4f} mA at ITRIM {RESET_CODE}, "
+           f"one point gives ITRIM {itrim}")
+    if itrim != RESET_CODE:
+        idd_first = tester.static_current("tester_bias", RESET_CODE, itrim)
+        first_point = f"{itrim}={idd_first:.9g}"
+        bias = trim_step("bias", "--idd", reset_point, "--idd", first_point, "--target", f"{TARGET_IDD:g}")
+        itrim = whole_code(bias, "itrim_code")
+        report(f"tester: {idd_first * 1e3:.4f} mA at ITRIM {first_point.split('=')[0]}, two points give ITRIM {itrim}")
+    idd_tester = tester.static_current("tester_trimmed", RESET_CODE, itrim)
+
+    # Hold the code at the corner's own supply and temperature
+    idd_held = part.static_current("held", RESET_CODE, itrim)
+    report(f"ITRIM {itrim} held: {idd_tester * 1e3:.4f} mA on the tester, {idd_held * 1e3:.4f} mA at the corner")
+    return {
+        "bias_held_error_pct": (idd_held / TARGET_IDD - 1) * 100,
+        "tester_bias_error_pct": (idd_tester / TARGET_IDD - 1) * 100,
+        "itrim_held_code": itrim,
+    }
+
+
 def main():
+    held = sys.argv[1:] == ["--held"]
+    if sys.argv[1:] and not held:
+        report(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes none, or --held")
+        return 2
     try:
         folder, header, netlist = ngspice.environment()
         sample = Sample(folder, header, netlist)
-        figures = trim_sample(sample)
+        if held:
+            tester = Sample(folder, tester_header(header, folder), netlist)
+            figures = held_bias(tester, sample)
+            sample.operating_currents[:0] = tester.operating_currents
+        else:
+            figures = trim_sample(sample)
     except (BenchError, OSError, sparam.TouchstoneError, sparam.ResonanceError) as error:
         report(f"failed: {error}")
         return 1
