@@ -1,4 +1,4 @@
-bias_dac DAC and mirror ratios against IREF
+bias_dac DAC ratio and replica servo against IREF
 .include $ROOT/benches/pins.inc
 
 * supplies and reference
@@ -14,24 +14,30 @@ set num_threads=1
 * Start every pin at its final level, so that an operating point that falls back to a transient one still sees EN high.
 alterparam pins_start=1
 
-* DAC current in the PMOS diode against Iunit (12 + code), with Iunit = IREF/20
+* DAC current in its cascode against Iunit (12 + code), with Iunit = IREF/20
 foreach code 0 8 15
   alterparam itrim = $code
   reset
   op
-  let idac = abs(@n.xdut.xmpd.nsg13_lv_pmos[ids])
+  let idac = abs(@n.xdut.xmcas.nsg13_lv_nmos[ids])
   let ideal = 50e-6*(12 + $code)/20
   let ratio = (idac/ideal - 1)*100
   echo "dac_ratio_code{$code}_pct = $&ratio"
 
-  * replica feeds against 3.8 and 8.2 times the DAC current
-  let feed1 = (abs(@n.xdut.xmr1.nsg13_lv_nmos[ids])/(3.8*idac) - 1)*100
-  let feed3 = (abs(@n.xdut.xmr3.nsg13_lv_nmos[ids])/(8.2*idac) - 1)*100
-  echo "mirror1_code{$code}_pct = $&feed1"
-  echo "mirror3_code{$code}_pct = $&feed3"
+  * replicas' currents against the DAC current
+  let replica1 = abs(@n.xdut.xmr1.nsg13_lv_nmos[ids])/idac
+  let replica3 = abs(@n.xdut.xmr3.nsg13_lv_nmos[ids])/idac
+  echo "replica1_over_dac_code{$code} = $&replica1"
+  echo "replica3_over_dac_code{$code} = $&replica3"
+
+  * comparators' residual input, each replica's drop against the reference's
+  let sense1 = (v(xdut.x1) - v(xdut.vrt))*1000
+  let sense3 = (v(xdut.x3t) - v(xdut.vrt))*1000
+  echo "sense1_code{$code}_mv = $&sense1"
+  echo "sense3_code{$code}_mv = $&sense3"
 
   * headroom of the DAC cascode
-  let headroom = (v(xdut.pg) - v(xdut.sum))*1000
+  let headroom = (v(xdut.vrt) - v(xdut.sum))*1000
   echo "cascode_vds_code{$code}_mv = $&headroom"
 end
 .endc

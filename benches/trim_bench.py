@@ -161,8 +161,8 @@ class Sample:
 def tester_header(header, folder):
     """Write the corner's header at the tester's supply and temperature, keeping its process, passives and seed."""
     text = header.read_text()
-    for pattern, line in ((r"^\.temp\s+\S+\s*$", f".temp {TESTER_TEMP}"),
-                          (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TESTER_VDD}")):
+    for pattern, line in ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {TESTER_TEMP}"),
+                          (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={TESTER_VDD}")):
         text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{header} holds {count} lines like '{line}' where one was expected")

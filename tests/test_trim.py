@@ -777,3 +777,45 @@ def test_bench_without_signoff_environment(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in result.stderr
     assert result.stdout == ""
+
+
+HEADER = """* ss_1v08_m40c_bcs
+.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
+.option seed=7 method=gear reltol=1e-4
+.temp -40
+.param vdd=1.08
+"""
+
+
+def test_tester_header_moves_only_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    written = trim_bench.tester_header(header, tmp_path).read_text()
+    print(written)
+    assert written == HEADER.replace(".temp -40", ".temp 27").replace(".param vdd=1.08", ".param vdd=1.2")
+
+
+@pytest.mark.parametrize(
+    "text, line",
+    [
+        (HEADER.replace(".temp -40\n", ""), ".temp 27"),
+        (HEADER + ".temp 85\n", ".temp 27"),
+        (HEADER.replace(".param vdd=1.08\n", ""), ".param vdd=1.2"),
+        (HEADER.replace(".param vdd=1.08", ".param vdd = 1.08 vddio=3.3"), ".param vdd=1.2"),
+    ],
+    ids=["no temperature", "two temperatures", "no supply", "supply line with another parameter"],
+)
+def test_tester_header_refuses_a_header_it_cannot_read(tmp_path, text, line):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(trim_bench.BenchError, match=re.escape(f"lines like '{line}' where one was expected")):
+        trim_bench.tester_header(header, tmp_path)
+
+
+def test_bench_refuses_an_unknown_argument(tmp_path):
+    command = [sys.executable, str(ROOT / "benches" / "trim_bench.py"), "--hold"]
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "unknown arguments --hold" in result.stderr
+    assert result.stdout == ""
