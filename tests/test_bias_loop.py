@@ -1,6 +1,9 @@
 """Bias loop gain tests"""
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -246,3 +249,15 @@ def test_netlist_without_either_cell_fails():
     with pytest.raises(NetlistError, match="neither"):
         loopgain.open_loop(".subckt other a b\nR1 a b 1k\n.ends\n", STAGE1)
 
+
+# Bench
+
+def test_bench_refuses_a_replica_with_one_finger(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(CASES / "loop_extracted_one_finger.spice"))
+    command = [sys.executable, str(ROOT / "benches" / "bias_loop_bench.py")]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 1
+    assert "loop 1: finger count 1 (X0)" in done.stderr
+    assert done.stdout == ""

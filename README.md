@@ -148,9 +148,9 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | cells/bias_dac_sch.py, cells/cap_bank_sch.py | generators of bias_dac.sch from its device table and of cap_bank.sch from its unit cell, which write the schematics that are committed |
 | spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
 | layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, the plot script and the solver of the input nets' series resistance |
-| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, bank, two_tone and curves, the model, trim, views and P1dB command benches, the bias_dac block decks, the pin drivers and the post scripts |
+| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, bank, two_tone and curves, the model, trim, bias loop, views and P1dB command benches, the bias_dac block decks, the pin drivers and the post scripts |
 | sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, datasheet curves, views, P1dB |
-| kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`), the noise-parameter fit and the views' writer (`python3 -m kowtrim.views`), the compression point's measurement and an ngspice runner for the command benches |
+| kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`), the noise-parameter fit and the views' writer (`python3 -m kowtrim.views`), the compression point's measurement, the bias loops' opening and phase margin, and an ngspice runner for the command benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their Touchstone and sweep cases and the planted faults |
 | doc/ | the datasheet and its plots with their script, the behavioural model, the design review table, the drawn core, the crossings and notes on each design failure |
