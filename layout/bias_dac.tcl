@@ -2,40 +2,58 @@
 
 namespace eval bias_dac {
     # Device sizes, w l in um and units as in the schematic
-    variable dac_unit {1 4}              ;# 2.2% sigma a unit in moderate inversion
-    variable dac_units {MREF 20 MUF 12 MU3 8 MU2 4 MU1 2 MU0 1 MB2 2}   ;# 2.5 uA a unit from 50 uA
-    variable switch_finger {0.5 0.13}    ;# one finger a DAC unit, so every unit sees the same drop
-    variable cascode_unit {4 0.3}        ;# MCAS density at IDAC/10 in MC2
-    variable cascode_units {MCAS 10 MC2 1}   ;# MCAS is 10 copies of MC2
-    variable mirror_unit {8 2}           ;# low Vov keeps MP3 in saturation, L=2u for output resistance
-    variable mirror_units {MPD 10 MP1 38 MP3 82 MPC 1}   ;# 5 uA a unit, so 190 uA into MR1 and 410 uA into MR3
+    variable dac_unit {1 4}              ;# 1.6% sigma a unit in moderate inversion
+    variable dac_units {MREF 20 MUF 12 MU3 8 MU2 4 MU1 2 MU0 1 MB2 8 MTC 2 MTR 1 MNA 2 MNB1 2 MNB3 2}   ;# 2.5 uA a unit from 50 uA
+    variable switch_finger {1 0.13}      ;# one finger a DAC unit, as 0.5 um left the DAC 1.6% short at ss, 1.08 V, -40 C
+    variable cascode_unit {8 0.6}        ;# L=0.6u halves the pull of VRT on SUM against 0.3u
+    variable cascode_units {MCAS 10 MC2 1}   ;# MC2 is one MCAS finger at 5 uA, MCAS density at the reset code
+    variable pmos_unit {8 2}             ;# large units for matching, as the schematic draws them
+    variable comparator_units {MPR 4 MPA 4 MPB1 4 MPB3 4}   ;# four units on one DAC unit's 2.5 uA: weak inversion
+    variable mirror_units {MPCD 2 MPC 2}     ;# 5 uA from MTC into MC2 and MB2, 0.16 V of room at 1.08 V
     variable replica_unit {5 0.13}       ;# whole fingers of M1, M2 and M3 at their density
     variable replica_units {MR1 2 MR2 1 MR3 2}   ;# two fingers halve the area mismatch of one
     variable inverter_p {1 0.13}         ;# minimum inverters, they drive only gates
     variable inverter_n {0.5 0.13}       ;# minimum inverters
     variable reference_off {2 0.13}      ;# sinks the 50 uA at about 20 mV when disabled
-    variable clear_off {0.5 0.13}        ;# MOFFC clears VC, MENC cuts RCB
+    variable clear_off {0.5 0.13}        ;# MOFFC clears VC
     variable gate_off {1 0.13}           ;# MOFFP, MOFF1 and MOFF3 pull their nodes to the rails
-    variable start_resistor {0.5 150}    ;# RCB rhigh, about 440k for 1 uA of start-up current
-    variable start_segments 2            ;# RCB in series pieces that fit the block's width
-    variable filter_resistors {RF1 {0.5 12} RF3 {0.5 16}}   ;# rppd 6.4k and 8.5k set the VB start-up
+    variable reference_piece {0.5 75.9}  ;# RR0 to RR3 rsil, 4.1k in four pieces: 0.21 V at the reset code
+    variable stage1_piece {1 79.6}       ;# RS0 and RS1 rsil, 1.1k in two pieces: 0.21 V at 190 uA
+    variable tap_piece {1 72.5}          ;# RDA rsil, 0.51k: the tap X3T sits 0.21 V down
+    variable lower_piece {1 61}          ;# RDB rsil, 0.42k: with RDA 15 times Rd, so X3 follows D3 of M3
     variable filter_cap 30               ;# CF1 and CF3 cap_cmim side, 1.35 pF each
 
     # Array plans
-    variable dac_columns 17              ;# rows of 17 units, dummies filling the last places
-    variable mirror_columns 27
+    variable dac_columns 13              ;# five rows of 13 hold the 64 units, MTR's twin the only dummy inside
+
+    # rsil pieces from the bottom up, each with its size and its left and right nets, so that RR and RS share a
+    # centre and RDA and RDB sit in the middle
+    variable resistor_plan [list \
+        RR0 $reference_piece VDD RR_1 \
+        RS0 $stage1_piece VDD RS_1 \
+        RR1 $reference_piece RR_2 RR_1 \
+        RDA $tap_piece VDD X3T \
+        RDB $lower_piece X3 X3T \
+        RR2 $reference_piece RR_2 RR_3 \
+        RS1 $stage1_piece X1 RS_1 \
+        RR3 $reference_piece VRT RR_3]
+
+    # Each net that a comparator senses, and the piece at whose terminal it is sensed
+    variable sense_taps {VRT RR3 X1 RS1 X3T RDA}
 
     # Drain, gate and source of each device
     variable nets {
         MREF {IREF IREF VSS} MUF {NUF IREF VSS} MU3 {NU3 IREF VSS} MU2 {NU2 IREF VSS}
         MU1 {NU1 IREF VSS} MU0 {NU0 IREF VSS} MB2 {YB YB VSS}
-        MCAS {PG VC SUM} MC2 {VC VC YB}
-        MPD {PG PG VDD} MP1 {R1 PG VDD} MP3 {R3 PG VDD} MPC {VC PG VDD}
-        MR1 {R1DRAIN R1 VSS} MR2 {R1 VDD R1DRAIN} MR3 {R3 R3 VSS}
+        MTC {PC IREF VSS} MTR {GP IREF VSS} MNA {NA NA VSS} MNB1 {VB1 NA VSS} MNB3 {VB3 NA VSS}
+        MCAS {VRT VC SUM} MC2 {VC VC YB}
+        MPR {GP GP VRT_SENSE} MPA {NA GP VRT_SENSE} MPB1 {VB1 GP X1_SENSE} MPB3 {VB3 GP X3T_SENSE}
+        MPCD {PC PC VDD} MPC {VC PC VDD}
+        MR1 {Z1 VB1 VSS} MR2 {X1 VDD Z1} MR3 {X3 VB3 VSS}
         MNE1 {ENB EN VSS} MNE2 {ENI ENB VSS} MOFFR {IREF ENB VSS}
         MSF {SUM ENI NUF} MS0 {SUM ITRIM0 NU0} MS1 {SUM ITRIM1 NU1} MS2 {SUM ITRIM2 NU2} MS3 {SUM ITRIM3 NU3}
         MOFFC {VC ENB VSS} MOFF1 {VB1 ENB VSS} MOFF3 {VB3 ENB VSS}
-        MPE1 {ENB EN VDD} MPE2 {ENI ENB VDD} MENC {RT ENB VDD} MOFFP {PG ENI VDD}
+        MPE1 {ENB EN VDD} MPE2 {ENI ENB VDD} MOFFP {GP ENI VDD}
     }
 
     # Wiring sizes
@@ -43,15 +61,14 @@ namespace eval bias_dac {
     variable pin_pitch 1.5
     variable tap_height 1.0              ;# an ntap must be 1 um wide
     variable device_gap 0.3
-    variable resistor_gap 1.2
+    variable resistor_gap 1.0            ;# between two pieces, room for a sense line beside two force lines
 
     # Spines on the left, the filter outputs first so the caps reach them
     variable spine_order {VB1 VB3 IREF EN ITRIM3 VSS ITRIM2 ITRIM1 ITRIM0 VDD ENB ENI
-        NUF NU3 NU2 NU1 NU0 SUM YB VC PG RT R1 R1DRAIN R3 R1K R3K}
-    # R1K and R3K are second spines of R1 and R3 that carry no current. They take the filter resistors to the
-    # replicas' own row, so VB1 and VB3 see the replicas' gates and not the drop of the mirror's current along R1
-    # and R3, which set M1 and M3 about 10 and 20 mV high.
-    variable kelvin_nets {R1 R3}
+        NUF NU3 NU2 NU1 NU0 SUM YB VC PC GP NA VRT VRT_SENSE X1_SENSE X3T_SENSE X1 X3 Z1}
+    # VRT_SENSE, X1_SENSE and X3T_SENSE carry only the comparators' currents from the resistors' own terminals, so
+    # the drops of the DAC's current along VRT and of the replicas' currents along X1 and X3T stay out of the
+    # comparison.
     variable bottom_pins {IREF EN ITRIM3 ITRIM2 ITRIM1 ITRIM0 VSS}
     variable top_pins {VB1 VB3 VDD}
     variable ports {IREF EN ITRIM3 ITRIM2 ITRIM1 ITRIM0 VB1 VB3 VDD VSS}
@@ -61,7 +78,6 @@ namespace eval bias_dac {
     variable row_x 0
     variable row_right 0
     variable rows_drawn 0
-    variable markers {}
     variable tracks
     array set tracks {}
 }
@@ -298,67 +314,123 @@ proc bias_dac::row {kind items} {
     puts "bias_dac: row $rows_drawn ($kind) of [llength $items] devices, [snap $y_r] to [snap $cursor] um"
 }
 
-# Draw a row of resistors lying along x, each end taken up to a track
-proc bias_dac::resistor_row {items} {
+# Draw the rsil pieces lying along x, one above another about a common centre, with a dummy at each end.
+# Each end on a net with a spine leaves on a metal2 force line, the pieces of a chain join on metal3 in a lane
+# beyond the longest piece, and a sensed terminal takes a line of its own from the gap above its piece.
+proc bias_dac::resistor_group {} {
     variable cursor
     variable row_x
-    variable track_pitch
-    variable tap_height
-    variable resistor_gap
-    variable tracks
     variable row_right
-    variable markers
     variable rows_drawn
+    variable tap_height
+    variable track_pitch
+    variable resistor_gap
+    variable resistor_plan
+    variable sense_taps
+    variable spine_order
+    variable tracks
+
+    # Size the dummies as the longest and widest piece
+    set longest 0
+    set widest 0
+    foreach {name size left right} $resistor_plan {
+        lassign $size w l
+        set longest [expr {max($longest, $l)}]
+        set widest [expr {max($widest, $w)}]
+    }
+    set dummy [list $widest $longest]
+    set pieces [list RDUMMY0 $dummy VSS VSS {*}$resistor_plan RDUMMY1 $dummy VSS VSS]
+    set pitch [expr {$widest + $resistor_gap}]
+
+    # Count the joins on each side, so that no retuned length can bring two chains onto one lane
+    set join_side {}
+    foreach {name size left right} $resistor_plan {
+        foreach net [list $left $right] side {-1 1} {
+            if {$net ni $spine_order} {dict set join_side $net $side}
+        }
+    }
+    array set lanes {-1 0 1 0}
+    dict for {net side} $join_side {incr lanes($side)}
+
+    # Place the pieces and note their ends. The generator's poly runs 0.35 um past the body and its contacts sit
+    # 0.2 um past it, under a metal2 pad 0.14 um narrower than the piece.
     set y_r $cursor
-    set ring_y [expr {$y_r + $tap_height + 0.6}]
-    set cy [expr {$ring_y + 0.81}]
-    set top [expr {$ring_y + 1.62 + 0.2}]
-    set up {}
-    foreach item $items {
-        foreach net [lrange $item 4 5] {if {[lsearch -exact $up $net] < 0} {lappend up $net}}
-    }
-    set index 0
-    foreach net $up {
-        set y [expr {$top + 0.45 + $track_pitch * $index}]
-        set track($net) [list $y [expr {$y + 0.3}]]
-        incr index
-    }
-
-    set x $row_x
-    foreach item $items {
-        lassign $item instance generator w l left_net right_net
-        set half [expr {$l / 2.0 + 0.99}]
-        place $instance $x $ring_y sg13g2::$generator w $w l $l bar 0
-        select cell $instance
+    set cx [expr {$row_x + $longest / 2.0 + 1.0 + $lanes(-1) * $track_pitch}]
+    set y [expr {$y_r + $tap_height + 1.0 + $widest / 2.0}]
+    set ends {}
+    foreach {name size left right} $pieces {
+        lassign $size w l
+        place_rsil $name [expr {$cx - $l / 2.0 - 0.35}] [expr {$y - $w / 2.0}] $size
+        select cell $name
         clockwise 90
-        set cx [expr {$x + $half}]
-        set dx [expr {$l / 2.0 + 0.43 + 0.18}]
-        set layers [expr {$generator eq "rhigh" ? {{7 0} {111 0}} : {{111 0}}}]
-        foreach layer $layers {
-            lappend markers [list {*}$layer {*}[snap [expr {$cx - $dx}] [expr {$cy - $w / 2.0 - 0.18}] \
-                [expr {$cx + $dx}] [expr {$cy + $w / 2.0 + 0.18}]]]
+        set reach [expr {$l / 2.0 + 0.2}]
+        set half [expr {$w / 2.0 - 0.07}]
+        if {$left eq $right} {
+            # Short a dummy along its length
+            rect m2 [expr {$cx - $reach - 0.3}] [expr {$y - $half}] [expr {$cx + $reach + 0.2}] [expr {$y + $half}]
+            dict lappend ends $left [list $name -1 [expr {$cx - $reach}] $y $half]
+        } else {
+            dict lappend ends $left [list $name -1 [expr {$cx - $reach}] $y $half]
+            dict lappend ends $right [list $name 1 [expr {$cx + $reach}] $y $half]
         }
-        rect m1 [expr {$cx - 1.0}] [expr {$y_r + 0.5}] [expr {$cx + 1.0}] [expr {$ring_y + 0.15}]
-        foreach end [list [expr {$cx - $l / 2.0 - 0.24}] [expr {$cx + $l / 2.0 + 0.24}]] net [list $left_net $right_net] {
-            lassign $track($net) t1 t2
-            rect m2 [expr {$end - 0.3}] [expr {$cy - 0.3}] [expr {$end + 0.3}] [expr {$cy + 0.3}]
-            vias [expr {$end - 0.2}] [expr {$cy - 0.2}] [expr {$end + 0.2}] [expr {$cy + 0.2}] via2
-            rect m3 [expr {$end - 0.15}] [expr {$cy - 0.3}] [expr {$end + 0.15}] $t2
-            vias [expr {$end - 0.15}] $t1 [expr {$end + 0.15}] $t2 via2
-            lappend reach($net) $end
-        }
-        set x [expr {$x + 2 * $half + $resistor_gap}]
+        set top [expr {$y + $w / 2.0 + 0.18}]
+        set y [expr {$y + $pitch}]
     }
-    set right [expr {$x - $resistor_gap}]
-    set row_right [expr {max($row_right, $right)}]
-    foreach net [array names reach] {
-        set xs [lsort -real $reach($net)]
-        lassign $track($net) t1 t2
-        rect m2 [expr {[lindex $xs 0] - 0.15}] $t1 [expr {[lindex $xs end] + 0.15}] $t2
-        lappend tracks($net) [list [expr {[lindex $xs 0] - 0.15}] $t1 $t2]
+    puts "bias_dac: [expr {[llength $pieces] / 4}] rsil pieces about x = [snap $cx] um, [snap $pitch] um apart"
+
+    array set used {-1 0 1 0}
+    dict for {net list} $ends {
+        if {$net in $spine_order} {
+            # Run a force line from each left end to the net's spine
+            foreach end $list {
+                lassign $end name side x y half
+                if {$side > 0} {error "bias_dac: $name takes $net at its right end, away from the spines"}
+                rect m2 [expr {$x - 0.3}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+                lappend tracks($net) [list [expr {$x - 0.25}] [expr {$y - $half}] [expr {$y + $half}]]
+            }
+            continue
+        }
+
+        # Join a chain's ends on metal3 in the next lane of their side
+        if {[llength $list] < 2} {error "bias_dac: $net reaches a single end and has no spine"}
+        set sides {}
+        set ys {}
+        foreach end $list {
+            lassign $end name side x y half
+            lappend sides $side
+            lappend ys $y
+        }
+        if {[llength [lsort -unique $sides]] > 1} {error "bias_dac: $net joins ends on both sides"}
+        set join_x [expr {$cx + $side * ($longest / 2.0 + 0.8 + $used($side) * $track_pitch)}]
+        incr used($side)
+        foreach end $list {
+            lassign $end name side x y half
+            rect m2 [expr {min($x - $side * 0.2, $join_x + $side * 0.2)}] [expr {$y - $half}] \
+                [expr {max($x - $side * 0.2, $join_x + $side * 0.2)}] [expr {$y + $half}]
+            vias [expr {$join_x - 0.15}] [expr {$y - $half}] [expr {$join_x + 0.15}] [expr {$y + $half}] via2
+        }
+        rect m3 [expr {$join_x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
+            [expr {$join_x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
     }
 
-    # Tie the rings to VSS through a tap strip
+    # Take each sensed terminal up to the gap above its piece and along it to a spine of its own
+    foreach {net name} $sense_taps {
+        set found {}
+        foreach end [dict get $ends $net] {
+            if {[lindex $end 0] eq $name} {set found $end}
+        }
+        if {$found eq ""} {error "bias_dac: $name has no end on $net"}
+        lassign $found name side x y half
+        set gap_y [expr {$y + $pitch / 2.0}]
+        vias [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] via2
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$gap_y + 0.15}]
+        vias [expr {$x - 0.15}] [expr {$gap_y - 0.15}] [expr {$x + 0.15}] [expr {$gap_y + 0.15}] via2
+        lappend tracks(${net}_SENSE) [list [expr {$x + 0.15}] [expr {$gap_y - 0.15}] [expr {$gap_y + 0.15}]]
+    }
+    set right [expr {$cx + $longest / 2.0 + 0.6 + $lanes(1) * $track_pitch}]
+    set row_right [expr {max($row_right, $right)}]
+
+    # Tie the substrate under the pieces to VSS through a tap strip
     set x1 [expr {$row_x - 0.3}]
     set x2 [expr {$right + 0.3}]
     rect psd $x1 $y_r $x2 [expr {$y_r + $tap_height}]
@@ -368,9 +440,9 @@ proc bias_dac::resistor_row {items} {
     rect m2 $x1 [expr {$y_r + 0.07}] $x2 [expr {$y_r + $tap_height - 0.07}]
     lappend tracks(VSS) [list $x1 [expr {$y_r + 0.07}] [expr {$y_r + $tap_height - 0.07}]]
 
-    set cursor [expr {$top + 0.45 + $track_pitch * [llength $up] + 0.5}]
+    set cursor [expr {$top + 0.5}]
     incr rows_drawn
-    puts "bias_dac: row $rows_drawn (resistors) of [llength $items] devices, [snap $y_r] to [snap $cursor] um"
+    puts "bias_dac: row $rows_drawn (resistors) of [expr {[llength $pieces] / 4}] pieces, [snap $y_r] to [snap $cursor] um"
 }
 
 # List the rows of one unit array, a dummy at each end of every row
@@ -399,6 +471,13 @@ proc bias_dac::port_label {name index layer x1 y1 x2 y2 x y} {
     block_label bias_dac $name $layer $x1 $y1 $x2 $y2 {*}[snap $x $y] $index
 }
 
+# Count the units of an array
+proc bias_dac::total {counts} {
+    set total 0
+    foreach {type count} $counts {incr total $count}
+    return $total
+}
+
 # Tcl looks up a plain name in the global namespace inside namespace eval, so the drawing runs in a
 # procedure and cannot overwrite the top script's variables.
 proc bias_dac::draw {} {
@@ -407,12 +486,10 @@ proc bias_dac::draw {} {
 
     # The first spine sits 0.7 um in, where the TopMetal1 around its TopVia1 meets the left edge.
     # A pin's spine keeps 1.5 um from its neighbours, so the level above can widen it on metal3.
-    set spines $spine_order
-    for {set k 1} {$k < $start_segments} {incr k} {lappend spines RCB_TAP$k}
     set spine_x {}
     set x 0.7
     set last ""
-    foreach net $spines {
+    foreach net $spine_order {
         if {$last ne ""} {
             set pins [concat $bottom_pins $top_pins]
             set wide [expr {$net in $pins || $last in $pins}]
@@ -426,61 +503,34 @@ proc bias_dac::draw {} {
     set cursor 0.6
     set rows_drawn 0
     array unset tracks
-    set markers {}
 
-    # Enable inverters, shutdown devices and DAC switches, then the cascode with its bias copy
-    # in the middle and the replicas
-    set items {}
+    # Replicas first, next to the spines and the VSS pin, then the enable inverters, shutdown devices and DAC
+    # switches, and the cascode with its bias copy in the middle.
+    # A drop at the replicas' sources would raise VB1 and VB3 one for one, so the replicas sit here and not by
+    # their loads, where the drop along X1 and X3 would lower only their drains.
+    set items [lindex [unit_rows n MR $replica_unit $replica_units [total $replica_units]] 0]
     foreach {instance size nf} [list MNE1 $inverter_n 1 MNE2 $inverter_n 1 MOFFR $reference_off 1 \
             MS0 $switch_finger [dict get $dac_units MU0] MS1 $switch_finger [dict get $dac_units MU1] \
             MS2 $switch_finger [dict get $dac_units MU2] MS3 $switch_finger [dict get $dac_units MU3] \
             MSF $switch_finger [dict get $dac_units MUF] MOFFC $clear_off 1 MOFF1 $gate_off 1 MOFF3 $gate_off 1] {
         lappend items [list $instance {*}$size $nf {*}[dict get $nets $instance]]
     }
-    set cascodes 0
-    foreach {type count} $cascode_units {incr cascodes $count}
-    lappend items {*}[lindex [unit_rows n MC $cascode_unit $cascode_units $cascodes] 0]
-    set replicas 0
-    foreach {type count} $replica_units {incr replicas $count}
-    # The replicas come first, next to the spines, so the mirror's current reaches them along a short track
-    set items [concat [lindex [unit_rows n MR $replica_unit $replica_units $replicas] 0] $items]
+    lappend items {*}[lindex [unit_rows n MC $cascode_unit $cascode_units [total $cascode_units]] 0]
     row n $items
 
-    # Reference, DAC units and the YB diode, interleaved
+    # Reference, DAC units, YB diode and the comparators' sinks, interleaved
     foreach items [unit_rows n MU $dac_unit $dac_units $dac_columns] {row n $items}
 
-    # PMOS inverters and pull-ups
-    set items {}
-    foreach {instance size} [list MPE1 $inverter_p MPE2 $inverter_p MENC $clear_off MOFFP $gate_off] {
+    # Comparators interleaved, the cascode bias mirror, PMOS inverters and the GP pull-up
+    set items [lindex [unit_rows p MP $pmos_unit $comparator_units [total $comparator_units]] 0]
+    lappend items {*}[lindex [unit_rows p MM $pmos_unit $mirror_units [total $mirror_units]] 0]
+    foreach {instance size} [list MPE1 $inverter_p MPE2 $inverter_p MOFFP $gate_off] {
         lappend items [list $instance {*}$size 1 {*}[dict get $nets $instance]]
     }
     row p $items
 
-    # PMOS mirror, interleaved
-    foreach items [unit_rows p MP $mirror_unit $mirror_units $mirror_columns] {row p $items}
-
-    # Start-up resistor in series pieces and the filter resistors
-    lassign $start_resistor start_w start_l
-    set piece [expr {$start_l / $start_segments}]
-    set ends [list RT]
-    for {set k 1} {$k < $start_segments} {incr k} {lappend ends RCB_TAP$k}
-    lappend ends VC
-    set first_row {}
-    set second_row {}
-    for {set k 0} {$k < $start_segments} {incr k} {
-        set item [list RCB$k rhigh $start_w $piece [lindex $ends $k] [lindex $ends [expr {$k + 1}]]]
-        if {$k % 2} {lappend second_row $item} else {lappend first_row $item}
-    }
-    lappend first_row [list RF1 rppd {*}[dict get $filter_resistors RF1] R1 VB1]
-    lappend second_row [list RF3 rppd {*}[dict get $filter_resistors RF3] R3 VB3]
-    foreach net $kelvin_nets {set mirror_tracks($net) [llength $tracks($net)]}
-    resistor_row $first_row
-    resistor_row $second_row
-    foreach net $kelvin_nets {
-        set count $mirror_tracks($net)
-        set tracks(${net}K) [concat [lrange $tracks($net) 0 0] [lrange $tracks($net) $count end]]
-        set tracks($net) [lrange $tracks($net) 0 [expr {$count - 1}]]
-    }
+    # Reference resistor and the replicas' loads
+    resistor_group
     set height [expr {$cursor + 0.5}]
     set width [expr {$row_right + 1.0}]
 
@@ -505,10 +555,10 @@ proc bias_dac::draw {} {
 
     # Run the spines and take each track to its spine
     foreach net [array names tracks] {
-        if {$net ni $spines && [llength $tracks($net)] > 1} {error "bias_dac: $net spans rows but has no spine"}
+        if {$net ni $spine_order && [llength $tracks($net)] > 1} {error "bias_dac: $net spans rows but has no spine"}
     }
-    foreach net $spines {
-        if {![info exists tracks($net)]} continue
+    foreach net $spine_order {
+        if {![info exists tracks($net)]} {error "bias_dac: the spine of $net reaches no track"}
         set x [dict get $spine_x $net]
         set low 1e9
         set high -1e9
@@ -539,9 +589,6 @@ proc bias_dac::draw {} {
         }
         incr index
     }
-
-    # Add the resistor implant and block layers that Magic does not write
-    add_markers bias_dac $markers
 
     # Save the cell and the kit cells it uses
     select top cell
