@@ -6,7 +6,8 @@ scripts, places the blocks and wires them, and writes build/layout/lna_core.gds.
 layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
 a device from the kit's generator, port labels, saving a block). It draws no device itself. `make layout` runs it, and
 `make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
-The run of `make layout` on 24 December 2026 gave a core of 445.7 um by 263.2 um and a bank of 168.6 um by 141.1 um.
+The run of `make layout` on 24 December 2026 gave a core of 434.8 um by 233.3 um, a bank of 168.6 um by 141.1 um and
+a bias DAC of 113.1 um by 123.0 um.
 
 .. image:: layout.png
 
@@ -41,13 +42,15 @@ cap_bank
   array to its port on TopMetal1 at the right edge. The schematic is typed out by cells/cap_bank_sch.py.
 
 bias_dac
-  The DAC units, the PMOS mirror and the replicas MR1, MR2 and MR3 are rows of equal unit devices, interdigitated
-  so that each device's units are spread symmetrically about the row's centre, with a dummy at each end of every
-  row and dummies filling the unused places. The replicas are whole 5 um fingers at 0.13 um, as M1 and M3 are
-  drawn, and stand first in their row, next to the spines, each with a column of via2 cuts to VSS. R1 and R3 have
-  a second spine each that carries no current and takes the filter resistors to the replicas' row, so VB1 and VB3
-  sense the replicas' gates and not the drop of the mirror's current. The note Wire resistance in the drawn core
-  gives the reason.
+  The DAC units with the comparators' sinks, the comparators with the cascode bias mirror, and the replicas MR1,
+  MR2 and MR3 are rows of equal unit devices, interdigitated so that each device's units are spread symmetrically
+  about the array's centre, with a dummy at each end of every row and dummies filling the unused places. The
+  replicas are whole 5 um fingers at 0.13 um, as M1 and M3 are drawn, and stand first in the bottom row, next to
+  the spines and the VSS pin, each with a column of via2 cuts to VSS, since a drop at their sources would move VB1
+  and VB3 one for one. The rsil pieces of RR, RS, RDA and RDB lie along the top of the block, one above another
+  about a common centre, RR and RS in common centroid, with a dummy piece at each end. The comparators' sources
+  reach VRT, X1 and X3T on spines of their own that carry no DAC or replica current, from the terminals of RR3,
+  RS1 and RDA.
 
 supply_decap
   Four 5 pF MIM units with Rdec in series, near stage 2 between the VDD and VSS straps.
