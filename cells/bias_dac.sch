@@ -258,7 +258,7 @@ C {lab_pin.sym} 6360 -1330 0 1 {name=l91 sig_type=std_logic lab=VDD}
 N 6320 -1300 6360 -1300 {lab=VDD}
 C {lab_pin.sym} 6360 -1300 0 1 {name=l92 sig_type=std_logic lab=VDD}
 T {copies 5 uA into MC2 and MB2} 6440 -1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 500 0 0 {name=RR0 w=0.5u l=75.9u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 500 0 0 {name=RR0 w=0.5u l=75.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 0 470 -40 470 {lab=VDD}
 C {lab_pin.sym} -40 470 0 0 {name=l93 sig_type=std_logic lab=VDD}
 N 0 530 -40 530 {lab=RR_1}
@@ -267,17 +267,17 @@ T {rsil like Rd, 4.1k in four pieces: 0.21 V
 at the reset code, the drop each replica's
 load must match, and its temperature
 coefficient cancels against theirs} 140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 500 0 0 {name=RR1 w=0.5u l=75.9u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 300 500 0 0 {name=RR1 w=0.5u l=75.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 300 470 260 470 {lab=RR_1}
 C {lab_pin.sym} 260 470 0 0 {name=l95 sig_type=std_logic lab=RR_1}
 N 300 530 260 530 {lab=RR_2}
 C {lab_pin.sym} 260 530 0 0 {name=l96 sig_type=std_logic lab=RR_2}
-C {sg13g2_pr/rsil.sym} 600 500 0 0 {name=RR2 w=0.5u l=75.9u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 500 0 0 {name=RR2 w=0.5u l=75.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 600 470 560 470 {lab=RR_2}
 C {lab_pin.sym} 560 470 0 0 {name=l97 sig_type=std_logic lab=RR_2}
 N 600 530 560 530 {lab=RR_3}
 C {lab_pin.sym} 560 530 0 0 {name=l98 sig_type=std_logic lab=RR_3}
-C {sg13g2_pr/rsil.sym} 900 500 0 0 {name=RR3 w=0.5u l=75.9u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 900 500 0 0 {name=RR3 w=0.5u l=75.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 900 470 860 470 {lab=RR_3}
 C {lab_pin.sym} 860 470 0 0 {name=l99 sig_type=std_logic lab=RR_3}
 N 900 530 860 530 {lab=VRT}

@@ -17,7 +17,7 @@ namespace eval bias_dac {
     variable reference_off {2 0.13}      ;# sinks the 50 uA at about 20 mV when disabled
     variable clear_off {0.5 0.13}        ;# MOFFC clears VC
     variable gate_off {1 0.13}           ;# MOFFP, MOFF1 and MOFF3 pull their nodes to the rails
-    variable reference_piece {0.5 75.9}  ;# RR0 to RR3 rsil, 4.1k in four pieces: 0.21 V at the reset code
+    variable reference_piece {0.5 75.5}  ;# RR0 to RR3 rsil, 4.1k in four pieces: 0.21 V at the reset code
     variable stage1_piece {1 79.6}       ;# RS0 and RS1 rsil, 1.1k in two pieces: 0.21 V at 190 uA
     variable tap_piece {1 72.5}          ;# RDA rsil, 0.51k: the tap X3T sits 0.21 V down
     variable lower_piece {1 61}          ;# RDB rsil, 0.42k: with RDA 15 times Rd, so X3 follows D3 of M3
