@@ -6,7 +6,7 @@ CELLS := lna_stage1 cap_bank bias_dac lna_stage2 supply_decap
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 CONFIG := signoff/kowtrim_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := function sparam sparam_package noise power shutdown trim model
+BENCHES := function sparam sparam_package noise power shutdown trim bias_held bias_loop model
 TYPICAL := tt_1v20_27c
 CORNERS := tt_1v20_27c,ss_1v08_85c,ss_1v08_m40c,ff_1v32_m40c,ss_1v08_m40c_bcs
 CROSSINGS := x_ss_1v32_m40c,x_ff_1v08_85c,x_ff_1v32_m40c_bcs,x_ff_1v08_85c_bcs,x_ss_1v08_85c_wcs

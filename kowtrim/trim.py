@@ -17,8 +17,9 @@ LAST_CODE = 15
 TARGET_IDD = 13.3e-3
 TARGET_FREQUENCY = 1.8e9
 
-# The supply current moves by about 4.5% of its reset-code value a code, less than the DAC's 5%, because M1 and M3
-# follow their replicas only in part. One point therefore takes Idd proportional to 14.2 + code. On a chip whose law
+# The supply current moves by about 4.5% of its reset-code value a code, less than the DAC's 5%, because the bias
+# comparators' two reference currents of one DAC unit each flow in the reference resistor with the DAC's, and IREF and
+# the cascode's bias add a part that does not scale. One point therefore takes Idd proportional to 14.2 + code. On a chip whose law
 # is proportional to another offset, from 10 to 19, one point picks one code off outside 12 to 16 and a second point
 # at that code finds the nearest code.
 SUPPLY_OFFSET = 14.2
