@@ -3,8 +3,8 @@ Design review
 
 The plan of kowtrim_lna was reviewed before design work by reading and hand calculation, with no simulation. Each
 finding below gives the failing case, its severity, the fix taken in the design and the test or run that covers it.
-Findings R24 to R28 come from a later review of the signed macro on its runs and files, and R31 from the review of
-the changed plan. Every finding listed here has its cover.
+Findings R24 to R28 come from a later review of the signed macro on its runs and files, R31 from the review of
+the changed plan, and R45 from a trim held over supply and temperature. Every finding listed here has its cover.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ the changed plan. Every finding listed here has its cover.
      - Rb3 tied to VDD moves the model's IIP3 by only 1 to 2 dB and would not fail iip3.
      - serious
      - The model's planted fault is Rq drawn ten times too large.
-     - Planted fault rq_ten_times against row iip3. The sign-off run of 24 December 2026 that ended at 09:32 UTC
-       caught it with a model IIP3 of -16.0 to -18.8 dBm over the five corners.
+     - Planted fault rq_ten_times against row iip3. The sign-off run of 25 December 2026 that ended at 00:28 UTC
+       caught it with a model IIP3 of -16.3 to -19.2 dBm over the five corners.
    * - R7
      - With a -30 dBm tone the supply current carries about ±7% of ripple, so a 5% start-up band never holds.
      - serious
@@ -89,7 +89,7 @@ the changed plan. Every finding listed here has its cover.
      - Every ngspice run of one sample includes the same header, seed and netlist with the same instance lines,
        and varies only parameters and analyses, so every run draws the same mismatch.
      - Trim bench prints repeat_idd_delta_pct, the reset codes measured again in a separate ngspice run. It read
-       exactly 0 in all 69 runs of the sign-off run of 24 December 2026 that ended at 09:32 UTC, where a second chip
+       exactly 0 in all 69 runs of the sign-off run of 25 December 2026 that ended at 00:28 UTC, where a second chip
        would differ by percent.
 
 Review of the first cut
@@ -234,3 +234,9 @@ R19 to R23.
      - Test case trim_shunt with tests test_law_without_the_shunt_mispredicts_code_0 and
        test_two_files_ask_for_a_third_code_when_the_shunt_moves_the_choice. The trim bench's codes at the five
        corners in the sign-off run.
+   * - R45
+     - A part trimmed at 1.2 V and 27 C keeps its code, and the replicas' drains did not follow VDD, so the held
+       current left ±5%.
+     - serious
+     - Replicas servoed to their devices' drain voltages.
+     - Row bias_held at five corners. make held-crossings.

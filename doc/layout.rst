@@ -6,7 +6,7 @@ scripts, places the blocks and wires them, and writes build/layout/lna_core.gds.
 layout/draw.tcl, which holds the small drawing helpers that they share (boxes on the 5 nm grid, via stacks, placing
 a device from the kit's generator, port labels, saving a block). It draws no device itself. `make layout` runs it, and
 `make doc/layout.png` draws the plot below with layout/plot.py. Neither the GDS nor the extraction is committed.
-The run of `make layout` on 24 December 2026 gave a core of 434.8 um by 233.3 um, a bank of 168.6 um by 141.1 um and
+The run of `make layout` on 25 December 2026 gave a core of 434.8 um by 233.3 um, a bank of 168.6 um by 141.1 um and
 a bias DAC of 113.1 um by 123.0 um.
 
 .. image:: layout.png
@@ -112,8 +112,8 @@ a corner, in the rc-check run below and the sign-off run of the README), and the
 time that CI has.
 
 `make rc-check` runs the sparam and noise benches on the core extracted with wire resistance as well
-(sweeps/rc.toml), outside CI, and solves the input nets of that netlist. Its run of 24 December 2026 that ended at
-08:51 UTC, in build/rc_check, gave the figures below beside those of the capacitance-only netlist in the sign-off
+(sweeps/rc.toml), outside CI, and solves the input nets of that netlist. Its run of 25 December 2026 that ended at
+00:47 UTC, in build/rc_check, gave the figures below beside those of the capacitance-only netlist in the sign-off
 run of the README. The row of the noise figure at typical is a stretch row of tt_1v20_27c alone. rc-check runs it at
 every corner, so its entry at the other corners is no miss.
 
@@ -127,39 +127,40 @@ every corner, so its entry at the other corners is no miss.
      - Noise figure at 1.8 GHz
      - Noise figure, capacitance only
    * - tt_1v20_27c
-     - 13.58 mA
-     - 16.31 dB
-     - -26.8 dB
-     - 2.29 dB
+     - 13.80 mA
+     - 16.39 dB
+     - -27.1 dB
+     - 2.28 dB
      - 2.20 dB
    * - ss_1v08_85c
-     - 12.86 mA
-     - 14.02 dB
-     - -32.8 dB
-     - 3.15 dB
-     - 3.04 dB
+     - 13.62 mA
+     - 14.39 dB
+     - -34.0 dB
+     - 3.11 dB
+     - 3.01 dB
    * - ss_1v08_m40c
-     - 12.66 mA
-     - 16.41 dB
-     - -22.3 dB
-     - 1.66 dB
-     - 1.59 dB
+     - 13.69 mA
+     - 16.92 dB
+     - -23.2 dB
+     - 1.63 dB
+     - 1.56 dB
    * - ff_1v32_m40c
-     - 14.38 mA
-     - 17.65 dB
-     - -23.6 dB
-     - 1.54 dB
-     - 1.47 dB
+     - 13.96 mA
+     - 17.37 dB
+     - -23.0 dB
+     - 1.56 dB
+     - 1.50 dB
    * - ss_1v08_m40c_bcs
-     - 12.80 mA
-     - 13.52 dB
-     - -22.9 dB
-     - 1.87 dB
-     - 1.84 dB
+     - 13.73 mA
+     - 13.97 dB
+     - -23.5 dB
+     - 1.83 dB
+     - 1.80 dB
 
-Wire resistance raises the noise figure by 0.03 dB to 0.11 dB at each corner, within the 0.2 dB that the plan
-allows, and leaves S11 at -22 dB or lower. K stays above 86 and abs(Delta) below 0.97. The bias with wire resistance
-is 1.9% to 2.1% above the capacitance-only netlist, as the note Wire resistance in the drawn core explains. In the
+Wire resistance raises the noise figure by 0.02 dB to 0.11 dB at each corner, within the 0.2 dB that the plan
+allows, and leaves S11 at -23 dB or lower. K stays above 96 and abs(Delta) below 0.97. The supply current with wire
+resistance is 3.2% to 4.3% above the capacitance-only netlist, as the note Wire resistance in the drawn core
+explains, and the tester's trim takes that offset out. In the
 same run the solver gives 0.81 ohm on G, 0.31 ohm on LNA_IN and 7.61 ohm in each of the eight cells that CTRIM 8
 turns on, which carry 5% of the input current each and so count 0.02 ohm at the input: 1.27 ohm in all, against
 13.7 ohm on the first drawing.

@@ -51,8 +51,8 @@ Agreement with the transistors
 `make two-tone` runs the model bench beside a two-tone transient of the transistors (benches/two_tone.sp): tones
 of -30 dBm each at 1.8 and 1.805 GHz, 60 ns to settle and then one 200 ns beat, whose spectrum falls on exact 5 MHz
 bins. IIP3 is the input power plus half the distance from each tone to its neighbouring third-order product, and the
-worse side is kept. The run of 24 December 2026 that ended at 09:48 UTC, on the core with the bank of unit cells,
-gave the figures below.
+worse side is kept. The run of 25 December 2026 that ended at 01:02 UTC, on the core with the servoed bias, gave
+the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -64,54 +64,54 @@ gave the figures below.
      - S21 on transistors
      - Model noise figure
    * - tt_1v20_27c
-     - -6.35 dBm
-     - -6.43 and -6.06 dBm
-     - 15.95 dB
-     - 16.09 dB
+     - -6.36 dBm
+     - -6.42 and -6.03 dBm
+     - 15.93 dB
+     - 16.07 dB
      - 2.21 dB
    * - ss_1v08_85c
-     - -6.22 dBm
-     - -6.25 and -5.86 dBm
-     - 13.71 dB
-     - 13.85 dB
-     - 3.05 dB
+     - -6.45 dBm
+     - -6.42 and -6.08 dBm
+     - 14.04 dB
+     - 14.18 dB
+     - 3.02 dB
    * - ss_1v08_m40c
-     - -6.99 dBm
-     - -7.09 and -6.92 dBm
-     - 15.79 dB
-     - 15.94 dB
-     - 1.60 dB
+     - -7.29 dBm
+     - -7.39 and -7.21 dBm
+     - 16.26 dB
+     - 16.42 dB
+     - 1.57 dB
    * - ff_1v32_m40c
-     - -5.96 dBm
-     - -6.08 and -5.65 dBm
-     - 17.10 dB
-     - 17.26 dB
-     - 1.48 dB
+     - -5.62 dBm
+     - -5.77 and -5.21 dBm
+     - 16.65 dB
+     - 16.80 dB
+     - 1.51 dB
    * - ss_1v08_m40c_bcs
-     - -5.15 dBm
-     - -5.06 and -4.38 dBm
-     - 12.31 dB
-     - 12.44 dB
-     - 1.85 dB
+     - -5.28 dBm
+     - -5.17 and -4.66 dBm
+     - 12.67 dB
+     - 12.80 dB
+     - 1.82 dB
 
-The model's IIP3 lies within 0.12 dB of the worse side of the two-tone test at every corner, and its S21 lies 0.13
+The model's IIP3 lies within 0.15 dB of the worse side of the two-tone test at every corner, and its S21 lies 0.13
 to 0.16 dB below the transistors'. The model's noise figure equals the noise bench's of the sign-off run of
-24 December 2026 that ended at 09:32 UTC within 0.02 dB at every corner.
+25 December 2026 that ended at 00:28 UTC within 0.02 dB at every corner.
 
 Cross term
 ----------
 
 The bench also prints the IIP3 with a memoryless cross term (a2,dc taken equal to a2) and with none. In the same run
-the memoryless form read -6.16 to -7.81 dBm, 0.31 to 1.10 dB below the two-tone test, and the form without the
-cross term read -3.86 to -6.05 dBm, 0.78 to 1.61 dB above it, as finding R22 expected. The memoryless form counts
+the memoryless form read -6.22 to -7.99 dBm, 0.33 to 1.05 dB below the two-tone test, and the form without the
+cross term read -3.82 to -6.49 dBm, 0.61 to 1.95 dB above it, as finding R22 expected. The memoryless form counts
 the difference products of stage 1 at their full weight, but Lload holds TANK near its DC level at 5 MHz, and the
-fit measures the shift of TANK's mean as only about a third of the second harmonic (a2,dc of -0.84 against abs(a2)
-of 2.81 at tt_1v20_27c). Taking that measured shift for the difference path brings the model to the two-tone test.
+fit measures the shift of TANK's mean as only about a third of the second harmonic (a2,dc of -0.86 against abs(a2)
+of 2.80 at tt_1v20_27c). Taking that measured shift for the difference path brings the model to the two-tone test.
 
 Limits
 ------
 
 Every corner meets the specification's IIP3 of at least -10 dBm. The stretch goal of -5 dBm is missed at every
-corner, by 0.15 dB at ss_1v08_m40c_bcs and by 1.99 dB at ss_1v08_m40c. Stage 2 sets the IIP3: referred to the
-input, its own IIP3 is -1.8 to -4.9 dBm, against +0.2 to +3.1 dBm for stage 1. Raising it would take less gain to
+corner, by 0.28 dB at ss_1v08_m40c_bcs and by 2.29 dB at ss_1v08_m40c. Stage 2 sets the IIP3: referred to the
+input, its own IIP3 is -2.3 to -5.5 dBm, against +0.1 to +3.0 dBm for stage 1. Raising it would take less gain to
 TANK or more current in M3.

@@ -1,6 +1,9 @@
 DAC cascode can rest at zero current
 ====================================
 
+Superseded. The cascode bias of this note, with its PMOS mirror and RCB, was replaced by a bias fed from IREF with
+no loop through MCAS (note Held bias followed the supply). The runs below are of the replaced block.
+
 The cascode bias of the DAC takes its current from the PMOS mirror, and the mirror carries current only once the
 cascode conducts. With the cascode gate cleared while disabled, the cell can stay off after EN rises, with only IREF
 flowing.

@@ -1,6 +1,9 @@
 DAC ratio moved with the supply
 ===============================
 
+Superseded. The PMOS diode of this note was replaced by the rsil reference resistor, with 1 um switches and the
+cascode biased from IREF (note Held bias followed the supply). The runs below are of the replaced block.
+
 In the first cut of bias_dac the DAC switches drained straight into the PMOS diode. The unit drains then sat at VDD
 less the diode's source-gate voltage, while the reference diode MREF sat at its own gate voltage, so the DAC current
 at a given code moved with VDD and with the corner.

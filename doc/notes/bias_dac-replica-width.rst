@@ -1,6 +1,10 @@
 Narrow replicas spread the bias code
 ====================================
 
+Superseded. The replicas of this note stay two whole fingers, but the diode-connected MR3 and the MR2 under MR1's
+gate were replaced by replicas servoed to the drain voltages of M1 and M3 (note Held bias followed the supply). The
+runs below are of the replaced block.
+
 bias_dac sets the gates of M1 and M3 from replicas of them, fed by the DAC through a PMOS mirror. In the first cut
 each replica was part of one finger, 2.63 um for MR1 and 2.42 um for MR3, at L = 0.13 um. Over 16 mismatch samples
 the trim needed ITRIM codes 10 to 15 at ss_1v08_m40c and 3 to 8 at ff_1v32_m40c, and two samples ended on code 15

@@ -1,6 +1,10 @@
 Supply current steps less than the DAC
 ======================================
 
+Superseded. The table and the ratios of this note are of the replica bias that the servoed bias replaced (note Held
+bias followed the supply). The one-point law of 14.2 + code still holds, and the datasheet gives the current
+offsets.
+
 The DAC sets I = Iunit (12 + code), with Iunit = IREF/20, so each code moves the DAC current by 5% of its value at
 the reset code 8. Twelve fixed units replace the 24 of the first cut, whose step of 3.1% let the corners and the
 mismatch spread run past code 15. The supply current of M1, M3 and the bias together moves by less than the DAC,

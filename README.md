@@ -4,7 +4,10 @@ kowtrim_lna is a trimmed 1.8 GHz low-noise amplifier hard macro for the receive 
 transceiver at 1.2 V. An inductively degenerated cascode drives an LC tank, and a common-source stage drives the
 50 ohm output. Two 4-bit trims are set through pins. A capacitor bank in series with the gate moves the input
 resonance, and a current DAC in the bias mirror sets the drain current, so a receiver team can correct process
-spread by writing codes instead of retuning the amplifier on each spin.
+spread by writing codes instead of retuning the amplifier on each spin. The bias holds a replica of each stage's
+transistor at that transistor's own drain voltage, through a comparator that servos the replica's drop across an
+rsil load to the DAC current's drop across a matched rsil reference, so a code written once on the tester holds
+over supply and temperature.
 
 ```
 RFIN --Lg--+ LNA_IN --[cap_bank: C0, 15 cells]-- G --M1--D1--M2-- TANK --+-- Lload -- VDD
@@ -25,52 +28,59 @@ bank scales with the code and the input resonance falls at every step of the cod
 
 ## Results
 
-These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 24 December 2026 that ended at 09:32 UTC,
+These figures come from the full `signoff run signoff/kowtrim_lna.toml` of 25 December 2026 that ended at 00:28 UTC,
 made by `make signoff` on the extracted core: Magic drew lna_core from layout/, and signoff extracted it with its
 wiring capacitance and simulated that netlist with the lumped inductors of spice/kowtrim_lna.spice. IIP3 and the
 model's S21 come from the behavioural model, whose coefficients the model bench fits to sweeps of that extracted
-core at each corner. Typical is tt_1v20_27c with both trims at their reset code 1000. The worst column is over the
+core at each corner. The held bias row comes from `signoff sim signoff/kowtrim_lna.toml bias_held` at the five
+corners with 16 mismatch samples, which ended at 00:33 UTC, because that sign-off run drew the row's samples at
+tt_1v20_27c only. Typical is tt_1v20_27c with both trims at their reset code 1000. The worst column is over the
 five locked corners, ss_1v08_m40c_bcs among them. The datasheet (doc/datasheet.rst) gives every corner, the curves,
 the views and the trim procedure for the tester.
 
 | Figure | Typical | Worst over the five corners | Limit |
 |---|---|---|---|
-| S21 at 1.8 GHz | 16.09 dB | 12.44 dB (ss_1v08_m40c_bcs) | at least 10 dB |
-| Transient gain, -30 dBm tone at 1.8 GHz | 16.06 dB | 12.41 dB (ss_1v08_m40c_bcs) | at least 10 dB |
-| Noise figure at 1.8 GHz | 2.20 dB | 3.04 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
-| S11 at 1.8 GHz, reset codes | -25.1 dB | -21.3 dB (ss_1v08_m40c_bcs) | at most -8 dB |
+| S21 at 1.8 GHz | 16.07 dB | 12.80 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Transient gain, -30 dBm tone at 1.8 GHz | 16.03 dB | 12.77 dB (ss_1v08_m40c_bcs) | at least 10 dB |
+| Noise figure at 1.8 GHz | 2.20 dB | 3.01 dB (ss_1v08_85c) | at most 4.5 dB (3.5 dB at typical, stretch) |
+| S11 at 1.8 GHz, reset codes | -25.1 dB | -21.6 dB (ss_1v08_m40c_bcs) | at most -8 dB |
 | S11 at 1.8 GHz, after trim | -25.1 dB | -21.9 dB (ss_1v08_m40c_bcs) | at most -8 dB |
-| Input resonance after trim | -0.27% | -0.28% (ss_1v08_85c) | within ±1% of 1.8 GHz (project row) |
-| Least fall of the input resonance from one CTRIM code to the next | 7.14 MHz | 6.75 MHz (ss_1v08_m40c) | at least 2 MHz (project row) |
-| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 240 | 240 (tt_1v20_27c) | above 1 |
-| Greatest abs(Delta), 0.1 to 10 GHz | 0.950 | 0.966 (ss_1v08_m40c_bcs) | below 1 |
-| Least K through the bond wires | 1.72 | 1.24 (ff_1v32_m40c) | above 1 (project row) |
+| Input resonance after trim | -0.27% | +0.31% (ss_1v08_85c) | within ±1% of 1.8 GHz (project row) |
+| Least fall of the input resonance from one CTRIM code to the next | 7.15 MHz | 6.77 MHz (ss_1v08_m40c) | at least 2 MHz (project row) |
+| Least Rollett K, 0.1 to 10 GHz, nine trim codes | 239 | 239 (tt_1v20_27c) | above 1 |
+| Greatest abs(Delta), 0.1 to 10 GHz | 0.950 | 0.967 (ss_1v08_m40c_bcs) | below 1 |
+| Least K through the bond wires | 1.71 | 1.29 (ff_1v32_m40c) | above 1 (project row) |
 | Greatest abs(Delta) through the bond wires | 0.951 | 0.967 (ss_1v08_m40c_bcs) | below 1 (project row) |
-| S21 through the bond wires | 16.06 dB | 12.76 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
-| Supply current of every AC operating point | 13.33 mA | 12.39 mA (ss_1v08_m40c) | above 6.65 mA (project rows) |
-| Supply current after trim, 16 mismatch samples | -1.86% to +2.20% | -2.22% (ff_1v32_m40c sample 8) | within ±5% of 13.3 mA |
-| Power, enabled | 15.99 mW | | at most 23 mW |
-| Start-up from EN | 544 ns | 697 ns (ss_1v08_m40c) | at most 1 us |
-| Supply current with EN low | 0.023 uA | 0.039 uA (ss_1v08_85c) | at most 1 uA (project row) |
-| IIP3, tones at 1.8 and 1.805 GHz (model) | -6.35 dBm | -6.99 dBm (ss_1v08_m40c) | at least -10 dBm (-5 dBm stretch) |
+| S21 through the bond wires | 16.01 dB | 13.06 dB (ss_1v08_m40c_bcs) | at least 10 dB (project row) |
+| Supply current of every operating point at the reset codes | 13.33 mA | 13.16 mA (ss_1v08_m40c_bcs) | above 6.65 mA (project rows) |
+| Supply current after a trim at the corner's own supply and temperature, 16 mismatch samples | -2.18% to +2.03% | -2.18% (tt_1v20_27c sample 9) | within ±5% of 13.3 mA |
+| Supply current with the code of a trim at 1.2 V and 27 C held, 16 mismatch samples | -1.98% to +2.23% | -3.15% (ss_1v08_m40c sample 9) | within ±5% of 13.3 mA (project row) |
+| Least phase margin of the two bias loops, ITRIM 0, 8 and 15 | 94.9° | 88.4° (ff_1v32_m40c) | at least 45° (project rows) |
+| Power, enabled | 16.00 mW | | at most 23 mW |
+| Start-up from EN | 597 ns | 691 ns (ss_1v08_m40c) | at most 1 us |
+| Supply current with EN low | 0.024 uA | 0.036 uA (ss_1v08_85c) | at most 1 uA (project row) |
+| IIP3, tones at 1.8 and 1.805 GHz (model) | -6.36 dBm | -7.29 dBm (ss_1v08_m40c) | at least -10 dBm (-5 dBm stretch) |
 | Model S21 against the transistors | 0.15 dB | 0.16 dB (ff_1v32_m40c) | at most 0.5 dB |
 
-S22 at typical is -11.2 dB, S12 at 1.8 GHz is -73.2 dB with an ideal supply and -30.7 dB through the bond wires,
-and the input resonance at the reset codes is at 1795 MHz. The trim chose CTRIM 7 to 9 at the five corners. The
-stretch goal for IIP3 is missed at every corner, by 0.15 dB at ss_1v08_m40c_bcs and by 1.99 dB at ss_1v08_m40c,
-because stage 2 sets the linearity. The two-tone check of the model is in the document Behavioural model.
+S22 at typical is -11.3 dB, S12 at 1.8 GHz is -73.2 dB with an ideal supply and -30.7 dB through the bond wires,
+and the input resonance at the reset codes is at 1795 MHz. The trim chose ITRIM 8 and CTRIM 7 to 9 at the five
+corners. The stretch goal for IIP3 is missed at every corner, by 0.28 dB at ss_1v08_m40c_bcs and by 2.29 dB at
+ss_1v08_m40c, because stage 2 sets the linearity. The two-tone check of the model is in the document Behavioural
+model.
 
-Against the sign-off of the first bank (run of 24 December 2026 at 04:36 UTC), S21 and the noise figure are as good
-or better at typical and at worst, the resonance falls at every code, and the least K through the bond wires fell
-from 1.49 to 1.24 at ff_1v32_m40c, above its limit of 1. The note Unit cells that loaded the input gives the
-trade.
+Against the sign-off of the replica bias (run of 24 December 2026 that ended at 09:32 UTC), the worst S21 rose from
+12.44 to 12.80 dB, the worst noise figure fell from 3.04 to 3.01 dB and the least K through the bond wires rose from
+1.24 to 1.29, because every corner now draws close to 13.3 mA at the reset codes. The worst IIP3 fell from -6.99 to
+-7.29 dBm at ss_1v08_m40c, where stage 1 now has 0.5 dB more gain ahead of stage 2. The note Held bias followed the
+supply gives the fault that the servoed bias mends.
 
 The schematics alone, without the drawn core's wiring, put the input resonance well above 1.8 GHz, so the trim
 codes and the match are judged on the extracted core only. The extraction that signoff makes by default, and that
 these rows judge, holds wiring capacitance but no wire resistance. `make rc-check` runs the sparam and noise benches
 on the core extracted with wire resistance as well, and solves its input nets for their series resistance: 1.27 ohm
-at the reset code. Its run of 24 December 2026 that ended at 08:51 UTC put the noise figure 0.03 dB to 0.11 dB above
-the capacitance-only figure at every corner and S11 at -22 dB or lower (document Drawn core, section Extraction).
+at the reset code. Its run of 25 December 2026 that ended at 00:47 UTC put the noise figure 0.02 dB to 0.11 dB above
+the capacitance-only figure at every corner, S11 at -23 dB or lower and the supply current 3.2% to 4.3% higher
+(document Drawn core, section Extraction).
 
 ## Commands
 
@@ -100,6 +110,7 @@ These targets run outside CI, each into its own folder under build/:
 | `make layout` | draws build/layout/lna_core.gds from layout/ | Drawn core |
 | `make doc/layout.png` | draws the plot of the core | Drawn core |
 | `make crossings` | the shortest bench of each block at the five crossings of the ranges | Crossings of the ranges |
+| `make held-crossings` | the held bias bench, 16 samples, at fast, 1.32 V, 85 C and fast, 1.08 V, -40 C | Crossings of the ranges, section Held bias |
 | `make bias-decks` | the bias_dac block decks at the five locked corners, on the schematic | the bias_dac notes |
 | `make trim64` | the trim over 64 mismatch samples at ss_1v08_m40c and ff_1v32_m40c | ITRIM range over 64 mismatch samples |
 | `make rc-check` | sparam and noise on the core extracted with wire resistance, at the five locked corners, and the series resistance of its input nets | Drawn core, sections Extraction and Input wiring |
@@ -138,7 +149,9 @@ With EN low the bias lines are pulled to VSS. The trim pins are static and may c
 drives EN and the trim pins from 1 kohm with 100 ps edges.
 
 The macro is stable with VDD fed through 1 nH and 0.1 ohm and VSS returned through 0.5 nH and 0.1 ohm, with no
-decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench holds that network.
+decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench holds that network. This network
+keeps the macro stable and holds its gain, but not its input match: through it, S11 at the reset codes is -7.6 dB at
+ss_1v08_m40c and -7.3 dB at ff_1v32_m40c in the sign-off run, above the -8 dB limit, and no CTRIM code restores it.
 
 ## Sources
 
@@ -148,8 +161,8 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 | cells/bias_dac_sch.py, cells/cap_bank_sch.py | generators of bias_dac.sch from its device table and of cap_bank.sch from its unit cell, which write the schematics that are committed |
 | spice/ | lna_core (the five leaves) and kowtrim_lna (the core with the lumped inductors and the LSGND wire) |
 | layout/ | Magic Tcl scripts of the drawn core, one a block, lna_core.tcl over them, draw.tcl with the drawing helpers that they share, the plot script and the solver of the input nets' series resistance |
-| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, bank, two_tone and curves, the model, trim, bias loop, views and P1dB command benches, the bias_dac block decks, the pin drivers and the post scripts |
-| sweeps/ | configurations of the runs outside CI: crossings, bias_dac decks, trim64, rc-check, two-tone, datasheet curves, views, P1dB |
+| benches/ | ngspice decks for function, sparam, sparam_package, noise, power, shutdown, bank, two_tone and curves, the model, trim (with its held bias mode), bias loop, views and P1dB command benches, the bias_dac block decks, the pin drivers and the post scripts |
+| sweeps/ | configurations of the runs outside CI: crossings, held bias at two crossings, bias_dac decks, trim64, rc-check, two-tone, datasheet curves, views, P1dB |
 | kowtrim/ | Python code: S-parameter measurements, a reader of headed number tables, the behavioural model, the two-tone measurement, the trim procedure (`python3 -m kowtrim.trim`), the noise-parameter fit and the views' writer (`python3 -m kowtrim.views`), the compression point's measurement, the bias loops' opening and phase margin, and an ngspice runner for the command benches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their Touchstone and sweep cases and the planted faults |
@@ -158,7 +171,8 @@ decoupling beyond its own 20 pF in series with 10 ohm. The sparam_package bench 
 ## Status
 
 The core is drawn, passes DRC and LVS, and every row of the specification and every project row is met on the
-extracted core at the five locked corners, IIP3 and the model's agreement among them. Both configurations end
+extracted core at the five locked corners, IIP3, the model's agreement, the supply current with the tester's
+code held and the bias loops' phase margin among them. Both configurations end
 SIGNOFF PASS, and both planted faults of the circuit (the CTRIM bit reversal and Rq ten times too large) and the
 layout fault (one MSB cell on the LSB line) are caught. The stretch goal for IIP3 is missed. signoff/pending holds
 no open item.
