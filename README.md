@@ -97,11 +97,12 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 runs pytest, then `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, the core's S21 row and the bank fault)
 and `signoff run signoff/kowtrim_lna.toml` (every row of the specification and the project's rows on the extracted
 core, and the CTRIM and Rq faults), and then `make views-check`, which writes the typical views and reads them back
-against that sign-off's S21 and noise figure. The sign-off run named above took 32.9 minutes of wall time for both
-configurations, while a 64-sample trim run shared the machine's 8 cores with it. A clean-clone run of .ci/run with
-an empty HOME, on commit b8b77da on a machine with 8 cores, ended on 24 December 2026 at 10:56 UTC after 20.6
-minutes in all, of which `make test` took 1235 s. It gave SIGNOFF PASS on both configurations, with every figure
-equal to that of the sign-off run named above, and passed the typical views' check.
+against that sign-off's S21 and noise figure. The sign-off run named above took 30.0 minutes of wall time for both
+configurations on 8 cores, with nothing else running. A clean-clone run of .ci/run with an empty HOME, on commit
+f8a87a6 on a machine with 8 cores, ended on 25 December 2026 at 02:56 UTC after 31.0 minutes in all, of which
+`make test` took 1853 s, above the 30 minutes that CI aims at. The clean-clone run recorded before the held bias
+and bias loop benches, on commit b8b77da, took 1235 s for `make test`. It gave SIGNOFF PASS on both configurations, with
+every figure equal to those of the two runs named above, and passed the typical views' check.
 
 These targets run outside CI, each into its own folder under build/:
 
