@@ -36,23 +36,15 @@ def report(message):
     print(f"bias_loop_bench: {message}", file=sys.stderr, flush=True)
 
 
-def single(results, name, run):
-    values = results.get(name, [])
-    if len(values) != 1:
-        raise ngspice.RunError(f"ngspice run {run} printed {len(values)} values of {name} where one was expected")
-    return values[0]
-
-
 def code_control(feedback, opened, itrim, sweep_file):
-    return ngspice.set_codes(CTRIM, itrim) + [
-        "op",
-        "let idd_op = -vdd#branch*1000",
-        'echo "result idd_op_ma = $&idd_op"',
+    return ngspice.set_codes(CTRIM, itrim) + ngspice.operating_point() + [
         f"let feedback_level = v({feedback})",
         'echo "result feedback_v = $&feedback_level"',
         f"ac {SWEEP}",
         f"let loop_gain = -v({feedback})/v({opened})",
-        f"wrdata {sweep_file} loop_gain",
+        "let loop_real = real(loop_gain)",
+        "let loop_imag = imag(loop_gain)",
+        f"wrdata {sweep_file} loop_real loop_imag",
     ]
 
 
@@ -69,7 +61,7 @@ def measure_loop(folder, header, text, loop):
     feedback = f"{CORE_PATH}.{opened_loop.feedback_node}"
     opened = f"{CORE_PATH}.{opened_loop.opened_node}"
     circuit = CIRCUIT.format(feedback=feedback, opened=opened)
-    control = [f"save vdd#branch v({feedback}) v({opened})"]
+    control = [f"save vdd#branch v({feedback}) v({opened})", "set wr_vecnames", "set wr_singlescale"]
     sweep_files = {}
     for itrim in ITRIM_CODES:
         sweep_files[itrim] = folder / f"bias_loop{loop.name}_i{itrim}.txt"
@@ -120,10 +112,7 @@ def main():
         report(f"failed: {error}")
         return 1
 
-    for current in operating_currents:
-        print(f"idd_op_ma = {current:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures, operating_currents)
     return 0
 
 

@@ -98,12 +98,13 @@ def main():
         return 1
     report(f"{len(result.points)} tones, input P1dB {result.p1db_dbm:.2f} dBm")
 
-    for current in sweep.operating_currents:
-        print(f"idd_op_ma = {current:.6g}")
-    print(f"gain_small_db = {result.small_signal_gain_db:.6g}")
-    print(f"p1db_in_dbm = {result.p1db_dbm:.6g}")
-    print(f"p1db_out_dbm = {result.output_p1db_dbm:.6g}")
-    print(f"tones = {len(result.points)}")
+    figures = {
+        "gain_small_db": result.small_signal_gain_db,
+        "p1db_in_dbm": result.p1db_dbm,
+        "p1db_out_dbm": result.output_p1db_dbm,
+        "tones": len(result.points),
+    }
+    ngspice.print_figures(figures, sweep.operating_currents)
     return 0
 
 

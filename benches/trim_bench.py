@@ -316,10 +316,7 @@ def main():
         report(f"failed: {error}")
         return 1
 
-    for current in sample.operating_currents:
-        print(f"idd_op_ma = {current:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures, sample.operating_currents)
     return 0
 
 

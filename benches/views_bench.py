@@ -224,10 +224,7 @@ def main():
         report(f"failed: {error}")
         return 1
 
-    for current in currents:
-        print(f"idd_op_ma = {current:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.print_figures(figures, currents)
     return 0
 
 

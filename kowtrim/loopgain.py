@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kowtrim import tables
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 MOS_TERMINALS = 4
 REPLICA_FINGERS = 2
@@ -15,6 +17,9 @@ CORE_CELL = "lna_core"
 
 # The schematic's instance of bias_dac in lna_core, whose name the extracted netlist puts before its inner nets
 BIAS_INSTANCE = "xbias"
+
+# Columns of the sweep of T that the bench writes with wr_vecnames and wr_singlescale
+SWEEP_HEADER = ("frequency", "loop_real", "loop_imag")
 
 # Take T as positive real at the sweep's start when its phase lies within 10 degrees of zero
 POSITIVE_REAL_DEGREES = 10.0
@@ -251,28 +256,14 @@ def bias_instance(every_element, cells):
 # Loop gain
 
 def read_loop_gain(path):
-    """Read a wrdata file of one complex vector: frequency, real part, imaginary part."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopGainError(f"{path}: no such sweep file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise LoopGainError(f"{path}: line {number}: {len(fields)} columns where a complex sweep has 3")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopGainError(f"{path}: line {number}: '{line.strip()}' holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopGainError(f"{path}: line {number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopGainError(f"{path}: {len(rows)} data rows where a sweep needs two or more")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    """Read the sweep of T that the bench writes: frequency, real part and imaginary part under their header."""
+    try:
+        table = tables.read_table(Path(path), SWEEP_HEADER)
+    except tables.TableError as error:
+        raise LoopGainError(str(error)) from None
+    if len(table) < 2:
+        raise LoopGainError(f"{path}: {len(table)} data rows where a sweep needs two or more")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def margin(frequencies, gain):

@@ -102,3 +102,11 @@ def read_results(name, done, log, report):
             raise RunError(f"ngspice run {name} printed '{result} = {value}'; see {log}")
         results.setdefault(result, []).append(number)
     return results
+
+
+def print_figures(figures, operating_currents=()):
+    """Print a command bench's figures as signoff reads them, each operating point's supply current first."""
+    for current in operating_currents:
+        print(f"idd_op_ma = {current:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

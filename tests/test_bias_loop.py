@@ -124,7 +124,7 @@ def test_sweep_file_is_read(tmp_path):
     path = tmp_path / "loop.txt"
     gain = poles(100.0, 1e5)(FREQUENCIES)
     rows = [f" {f:.10e}  {t.real:.10e}  {t.imag:.10e} " for f, t in zip(FREQUENCIES, gain)]
-    path.write_text("\n".join(rows) + "\n")
+    path.write_text("frequency loop_real loop_imag\n" + "\n".join(rows) + "\n")
     frequencies, read = loopgain.read_loop_gain(path)
     assert np.allclose(frequencies, FREQUENCIES)
     assert np.allclose(read, gain, rtol=1e-9)
@@ -133,11 +133,14 @@ def test_sweep_file_is_read(tmp_path):
 @pytest.mark.parametrize(
     "text, message",
     [
-        (None, "no such sweep file"),
-        ("", "0 data rows"),
-        ("100 1.0\n1000 0.5\n", "2 columns"),
-        ("100 1.0 0.0\n1000 nan 0.0\n", "not finite"),
-        ("100 1.0 0.0\n1000 x 0.0\n", "not a number"),
+        (None, "no such file"),
+        ("", "the first line does not read 'frequency loop_real loop_imag'"),
+        ("100 1.0 0.0\n1000 0.5 0.0\n", "the first line does not read"),
+        ("frequency loop_real loop_imag\n", "no rows"),
+        ("frequency loop_real loop_imag\n100 1.0 0.0\n", "1 data rows"),
+        ("frequency loop_real loop_imag\n100 1.0\n1000 0.5\n", "2 fields where the table has 3"),
+        ("frequency loop_real loop_imag\n100 1.0 0.0\n1000 nan 0.0\n", "is not finite"),
+        ("frequency loop_real loop_imag\n100 1.0 0.0\n1000 x 0.0\n", "does not hold numbers only"),
     ],
 )
 def test_bad_sweep_file_fails(tmp_path, text, message):
