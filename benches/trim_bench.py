@@ -202,6 +202,25 @@ def whole_code(figures, name):
     return int(value)
 
 
+def trim_bias(idd_reset, measure):
+    """Run the bias step on the reset code's current, and again on both points once measure(code) reads the first
+    code found, as the procedure says."""
+    reset_point = f"{RESET_CODE}={idd_reset:.9g}"
+    bias = trim_step("bias", "--idd", reset_point, "--target", f"{TARGET_IDD:g}")
+    itrim = whole_code(bias, "itrim_code")
+    report(f"bias step on one point: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
+
+    # Measure the code found and take the step from both points
+    if itrim != RESET_CODE:
+        idd_first = measure(itrim)
+        report(f"ITRIM {itrim}: supply current {idd_first * 1e3:.4f} mA")
+        first_point = f"{itrim}={idd_first:.9g}"
+        bias = trim_step("bias", "--idd", reset_point, "--idd", first_point, "--target", f"{TARGET_IDD:g}")
+        itrim = whole_code(bias, "itrim_code")
+        report(f"bias step on two points: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
+    return itrim
+
+
 def trim_match(sample, itrim, files):
     """Run the match step on the files {CTRIM: path}, and measure a third code when two files leave it open."""
     arguments = ["match", "--itrim", itrim]
@@ -225,19 +244,7 @@ def trim_sample(sample):
     report(f"reset codes: supply current {idd_reset * 1e3:.4f} mA, S11 {s11_untrim:.2f} dB")
 
     # Trim the bias first, because the bias moves the gate's capacitance
-    reset_point = f"{RESET_CODE}={idd_reset:.9g}"
-    bias = trim_step("bias", "--idd", reset_point, "--target", f"{TARGET_IDD:g}")
-    itrim = whole_code(bias, "itrim_code")
-    report(f"bias step on one point: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
-
-    # Measure the code found and take the step from both points
-    if itrim != RESET_CODE:
-        idd_first = sample.supply_current("bias", RESET_CODE, itrim)
-        report(f"ITRIM {itrim}: supply current {idd_first * 1e3:.4f} mA")
-        first_point = f"{itrim}={idd_first:.9g}"
-        bias = trim_step("bias", "--idd", reset_point, "--idd", first_point, "--target", f"{TARGET_IDD:g}")
-        itrim = whole_code(bias, "itrim_code")
-        report(f"bias step on two points: ITRIM {itrim}, saturated {whole_code(bias, 'saturated')}")
+    itrim = trim_bias(idd_reset, lambda code: sample.supply_current("bias", RESET_CODE, code))
 
     # Measure at CTRIM 8 and four codes to the side that its resonance points to
     reset_file = sample.tester_file(RESET_CODE, itrim)
@@ -273,19 +280,10 @@ def trim_sample(sample):
 
 def held_bias(tester, part):
     """Trim the bias on the tester, then read the part's supply current at its own corner with that code held."""
-    # Trim at the tester's supply and temperature, one point and then two, as the procedure says
+    # Trim at the tester's supply and temperature
     idd_reset = tester.static_current("tester_reset", RESET_CODE, RESET_CODE)
-    reset_point = f"{RESET_CODE}={idd_reset:.9g}"
-    bias = trim_step("bias", "--idd", reset_point, "--target", f"{TARGET_IDD:g}")
-    itrim = whole_code(bias, "itrim_code")
-    report(f"tester at {TESTER_VDD} V and {TESTER_TEMP} C: {idd_reset * 1e3:.4f} mA at ITRIM {RESET_CODE}, "
-           f"one point gives ITRIM {itrim}")
-    if itrim != RESET_CODE:
-        idd_first = tester.static_current("tester_bias", RESET_CODE, itrim)
-        first_point = f"{itrim}={idd_first:.9g}"
-        bias = trim_step("bias", "--idd", reset_point, "--idd", first_point, "--target", f"{TARGET_IDD:g}")
-        itrim = whole_code(bias, "itrim_code")
-        report(f"tester: {idd_first * 1e3:.4f} mA at ITRIM {first_point.split('=')[0]}, two points give ITRIM {itrim}")
+    report(f"tester at {TESTER_VDD} V and {TESTER_TEMP} C: {idd_reset * 1e3:.4f} mA at ITRIM {RESET_CODE}")
+    itrim = trim_bias(idd_reset, lambda code: tester.static_current("tester_bias", RESET_CODE, code))
     idd_tester = tester.static_current("tester_trimmed", RESET_CODE, itrim)
 
     # Hold the code at the corner's own supply and temperature
