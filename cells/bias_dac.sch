@@ -193,8 +193,9 @@ N 4520 -170 4560 -170 {lab=SUM}
 C {lab_pin.sym} 4560 -170 0 1 {name=l67 sig_type=std_logic lab=SUM}
 N 4520 -200 4560 -200 {lab=VSS}
 C {lab_pin.sym} 4560 -200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {holds SUM while VRT follows VDD; L=0.6u
-halves the pull of VRT on SUM against 0.3u} 4640 -230 0 0 0.2 0.2 {}
+T {holds SUM while VRT follows VDD: at L=0.6u
+SUM moved 11 mV from 1.08 to 1.32 V at ss,
+-40 C, against 16 mV at 0.3u} 4640 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -800 0 0 {name=MC2 l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4520 -830 4560 -830 {lab=VC}
 C {lab_pin.sym} 4560 -830 0 1 {name=l69 sig_type=std_logic lab=VC}
@@ -247,7 +248,8 @@ N 5420 -1330 5460 -1330 {lab=VDD}
 C {lab_pin.sym} 5460 -1330 0 1 {name=l87 sig_type=std_logic lab=VDD}
 N 5420 -1300 5460 -1300 {lab=VDD}
 C {lab_pin.sym} 5460 -1300 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {2 PMOS units, 0.16 V of room at 1.08 V} 5540 -1330 0 0 0.2 0.2 {}
+T {2 PMOS units, about 0.3 V of room below
+VDD at 1.08 V and ss, -40 C} 5540 -1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -1300 0 0 {name=MPC l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 6320 -1270 6360 -1270 {lab=VC}
 C {lab_pin.sym} 6360 -1270 0 1 {name=l89 sig_type=std_logic lab=VC}
@@ -263,7 +265,7 @@ N 0 470 -40 470 {lab=VDD}
 C {lab_pin.sym} -40 470 0 0 {name=l93 sig_type=std_logic lab=VDD}
 N 0 530 -40 530 {lab=RR_1}
 C {lab_pin.sym} -40 530 0 0 {name=l94 sig_type=std_logic lab=RR_1}
-T {rsil like Rd, 4.1k in four pieces: 0.21 V
+T {rsil like Rd, 4.1k in four pieces: 0.22 V
 at the reset code, the drop each replica's
 load must match, and its temperature
 coefficient cancels against theirs} 140 470 0 0 0.2 0.2 {}
@@ -287,7 +289,7 @@ N 0 870 -40 870 {lab=VDD}
 C {lab_pin.sym} -40 870 0 0 {name=l101 sig_type=std_logic lab=VDD}
 N 0 930 -40 930 {lab=RS_1}
 C {lab_pin.sym} -40 930 0 0 {name=l102 sig_type=std_logic lab=RS_1}
-T {rsil, 1.1k in two pieces: 0.21 V at 190 uA} 140 870 0 0 0.2 0.2 {}
+T {rsil, 1.1k in two pieces: 0.22 V at 200 uA} 140 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 900 0 0 {name=RS1 w=1u l=79.6u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 300 870 260 870 {lab=RS_1}
 C {lab_pin.sym} 260 870 0 0 {name=l103 sig_type=std_logic lab=RS_1}
@@ -320,7 +322,7 @@ N 2100 870 2060 870 {lab=VDD}
 C {lab_pin.sym} 2060 870 0 0 {name=l113 sig_type=std_logic lab=VDD}
 N 2100 930 2060 930 {lab=X3T}
 C {lab_pin.sym} 2060 930 0 0 {name=l114 sig_type=std_logic lab=X3T}
-T {rsil, 0.51k: the tap sits 0.21 V down} 2240 870 0 0 0.2 0.2 {}
+T {rsil, 0.51k: the tap sits 0.22 V down} 2240 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2100 1200 0 0 {name=RDB w=1u l=61u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 2100 1170 2060 1170 {lab=X3T}
 C {lab_pin.sym} 2060 1170 0 0 {name=l115 sig_type=std_logic lab=X3T}
@@ -439,8 +441,8 @@ N 1200 1570 1160 1570 {lab=VB1}
 C {lab_pin.sym} 1160 1570 0 0 {name=l157 sig_type=std_logic lab=VB1}
 N 1200 1630 1160 1630 {lab=VSS}
 C {lab_pin.sym} 1160 1630 0 0 {name=l158 sig_type=std_logic lab=VSS}
-T {1.35 pF sets the loop's one pole: 7 to 14 MHz
-of unity gain, 0.15 nV/rtHz at 1.8 GHz} 1340 1570 0 0 0.2 0.2 {}
+T {1.35 pF sets the loop's one pole: 5 to 16 MHz
+of unity gain over the corners and codes} 1340 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2050 0 0 {name=MOFF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1220 2020 1260 2020 {lab=VB1}
 C {lab_pin.sym} 1260 2020 0 1 {name=l159 sig_type=std_logic lab=VB1}

@@ -93,7 +93,7 @@ for tag, count, gate in (('F', n_fixed, 'ENI'), ('0', 1, 'ITRIM0'), ('1', 2, 'IT
 
 # DAC cascode and its bias
 mos('MCAS', NMOS, 4500, -200, 'VRT', 'VC', 'SUM', 'VSS', n_cas * cas_w, cas_l, n_cas,
-    'holds SUM while VRT follows VDD; L=0.6u\nhalves the pull of VRT on SUM against 0.3u')
+    'holds SUM while VRT follows VDD: at L=0.6u\nSUM moved 11 mV from 1.08 to 1.32 V at ss,\n-40 C, against 16 mV at 0.3u')
 mos('MC2', NMOS, 4500, -800, 'VC', 'VC', 'YB', 'VSS', cas_w, cas_l, 1,
     'one MCAS finger at 5 uA, MCAS density\nat the reset code')
 mos('MB2', NMOS, 4500, -500, 'YB', 'YB', 'VSS', 'VSS', n_yb * unit_w, unit_l, n_yb,
@@ -102,17 +102,17 @@ mos('MOFFC', NMOS, 5400, -800, 'VC', 'ENB', 'VSS', 'VSS', 0.5, 0.13, 1, 'clears 
 mos('MTC', NMOS, 5400, 100, 'PC', 'IREF', 'VSS', 'VSS', n_pc * unit_w, unit_l, n_pc,
     '2 DAC units: 5 uA from IREF, so the\ncascode bias does not move with VDD')
 mos('MPCD', PMOS, 5400, -1300, 'PC', 'PC', 'VDD', 'VDD', n_pc * pu_w, pu_l, n_pc,
-    '2 PMOS units, 0.16 V of room at 1.08 V')
+    '2 PMOS units, about 0.3 V of room below\nVDD at 1.08 V and ss, -40 C')
 mos('MPC', PMOS, 6300, -1300, 'VC', 'PC', 'VDD', 'VDD', n_pc * pu_w, pu_l, n_pc, 'copies 5 uA into MC2 and MB2')
 
 # reference resistor on the DAC's current
 chain('RR', 0, 500, 'VDD', 'VRT', rref,
-      'rsil like Rd, 4.1k in four pieces: 0.21 V\nat the reset code, the drop each replica\'s\n'
+      'rsil like Rd, 4.1k in four pieces: 0.22 V\nat the reset code, the drop each replica\'s\n'
       'load must match, and its temperature\ncoefficient cancels against theirs')
 
 # replica of stage 1: M2's finger at VDD on two fingers of M1
 res('RS0', 0, 900, 'VDD', 'RS_1', rcopy1[0], rcopy1[1],
-    'rsil, 1.1k in two pieces: 0.21 V at 190 uA')
+    'rsil, 1.1k in two pieces: 0.22 V at 200 uA')
 res('RS1', 300, 900, 'RS_1', 'X1', rcopy1[0], rcopy1[1], '')
 mos('MR2', NMOS, 1200, 900, 'X1', 'VDD', 'Z1', 'VSS', finger_w, rep_l, 1,
     'one 5u finger of M2 at its density, gate\non VDD like M2, so Z1 follows D1 of M1')
@@ -121,7 +121,7 @@ mos('MR1', NMOS, 1200, 1200, 'Z1', 'VB1', 'VSS', 'VSS', n_rep * finger_w, rep_l,
 
 # replica of stage 2 with 15 times Rd, compared at its tap
 res('RDA', 2100, 900, 'VDD', 'X3T', rcopy3[0][0], rcopy3[0][1],
-    'rsil, 0.51k: the tap sits 0.21 V down')
+    'rsil, 0.51k: the tap sits 0.22 V down')
 res('RDB', 2100, 1200, 'X3T', 'X3', rcopy3[1][0], rcopy3[1][1],
     'rsil, 0.42k: with RDA 15 times Rd,\nso X3 follows D3 of M3')
 mos('MR3', NMOS, 2700, 1200, 'X3', 'VB3', 'VSS', 'VSS', n_rep * finger_w, rep_l, n_rep,
@@ -146,7 +146,7 @@ mos('MOFFP', PMOS, 3600, -1300, 'GP', 'ENI', 'VDD', 'VDD', 1.0, 0.13, 1,
 
 # outputs: compensation, filters and shutdown
 cap('CF1', 1200, 1600, 'VB1', 'VSS', cf1[0], cf1[1],
-    '1.35 pF sets the loop\'s one pole: 7 to 14 MHz\nof unity gain, 0.15 nV/rtHz at 1.8 GHz')
+    '1.35 pF sets the loop\'s one pole: 5 to 16 MHz\nof unity gain over the corners and codes')
 mos('MOFF1', NMOS, 1200, 2050, 'VB1', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB1 and CF1 when disabled')
 cap('CF3', 2700, 1600, 'VB3', 'VSS', cf3[0], cf3[1], '1.35 pF, same as CF1')
 mos('MOFF3', NMOS, 2700, 2050, 'VB3', 'ENB', 'VSS', 'VSS', 1.0, 0.13, 1, 'clears VB3 and CF3 when disabled')

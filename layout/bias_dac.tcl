@@ -9,7 +9,7 @@ namespace eval bias_dac {
     variable cascode_units {MCAS 10 MC2 1}   ;# MC2 is one MCAS finger at 5 uA, MCAS density at the reset code
     variable pmos_unit {8 2}             ;# large units for matching, as the schematic draws them
     variable comparator_units {MPR 4 MPA 4 MPB1 4 MPB3 4}   ;# four units on one DAC unit's 2.5 uA: weak inversion
-    variable mirror_units {MPCD 2 MPC 2}     ;# 5 uA from MTC into MC2 and MB2, 0.16 V of room at 1.08 V
+    variable mirror_units {MPCD 2 MPC 2}     ;# 5 uA from MTC into MC2 and MB2, about 0.3 V of room at 1.08 V
     variable replica_unit {5 0.13}       ;# whole fingers of M1, M2 and M3 at their density
     variable replica_units {MR1 2 MR2 1 MR3 2}   ;# two fingers halve the area mismatch of one
     variable inverter_p {1 0.13}         ;# minimum inverters, they drive only gates
@@ -17,9 +17,9 @@ namespace eval bias_dac {
     variable reference_off {2 0.13}      ;# sinks the 50 uA at about 20 mV when disabled
     variable clear_off {0.5 0.13}        ;# MOFFC clears VC
     variable gate_off {1 0.13}           ;# MOFFP, MOFF1 and MOFF3 pull their nodes to the rails
-    variable reference_piece {0.5 75.5}  ;# RR0 to RR3 rsil, 4.1k in four pieces: 0.21 V at the reset code
-    variable stage1_piece {1 79.6}       ;# RS0 and RS1 rsil, 1.1k in two pieces: 0.21 V at 190 uA
-    variable tap_piece {1 72.5}          ;# RDA rsil, 0.51k: the tap X3T sits 0.21 V down
+    variable reference_piece {0.5 75.5}  ;# RR0 to RR3 rsil, 4.1k in four pieces: 0.22 V at the reset code
+    variable stage1_piece {1 79.6}       ;# RS0 and RS1 rsil, 1.1k in two pieces: 0.22 V at 200 uA
+    variable tap_piece {1 72.5}          ;# RDA rsil, 0.51k: the tap X3T sits 0.22 V down
     variable lower_piece {1 61}          ;# RDB rsil, 0.42k: with RDA 15 times Rd, so X3 follows D3 of M3
     variable filter_cap 30               ;# CF1 and CF3 cap_cmim side, 1.35 pF each
 

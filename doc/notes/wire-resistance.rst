@@ -22,8 +22,8 @@ replicas' row only, the replicas come first in their row with a column of via2 c
 joins the trunk through a column of via3 cuts. The same operating point then gave 13.55 mA, 2% above the
 capacitance-only netlist.
 
-The servoed bias that replaced these replicas senses VRT, X1 and X3T on lines of their own, but MR3's 410 uA still
-reaches it from RDB over about 54 ohm of common wire and 25 ohm to each finger, which holds its drain some 25 mV
+The servoed bias that replaced these replicas senses VRT, X1 and X3T on lines of their own, but MR3's 430 uA still
+reaches it from RDB over about 54 ohm of common wire and 25 ohm to each finger, which holds its drain some 28 mV
 below X3. In the rc-check run of 25 December 2026 that ended at 00:47 UTC the supply current at the reset codes was
 3.2% to 4.3% above the capacitance-only netlist. The tester's trim takes that offset out. `signoff sim sweeps/rc.toml
 bias_held` at the five corners with 16 mismatch samples, which ended at 01:05 UTC (build/held_rc), held the
