@@ -24,51 +24,11 @@ Fix
 ---
 
 MR1 and MR3 are now two whole 5 um fingers each, at L = 0.13 um and at the current density of M1 and M3, so their
-threshold spread falls to 3.4 mV. MR2, one 5 um finger of M2 with its gate on VDD, sits on MR1 as M2 sits on M1, so
-the drain of MR1 follows the drain of M1 over the corners. The replicas take 190 uA and 410 uA at code 8. The whole
-bias draws about 0.7 mA, and M1 and M3 carry 6.08 mA and 6.51 mA at tt_1v20_27c, so the supply still carries 13.3 mA.
-The larger DAC step that keeps the corners inside the code range is described in the note "Supply current steps
-less than the DAC".
+threshold spread falls to 3.4 mV. MR2, one 5 um finger of M2 with its gate on VDD, sits on MR1 as M2 sits on M1.
+The replicas take 190 uA and 410 uA at code 8, and M1 and M3 carry 6.08 mA and 6.51 mA at tt_1v20_27c.
 
-The table comes from `signoff sim sweeps/bias_dac.toml bias_dac_step --corner NAME --samples 0 --schematic`, run on
-the schematics at each corner on 24 December 2026. The ratios compare the drain current of M1 with 32 times that of MR1, and the
-drain current of M3 with 15 times that of MR3, at code 8.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - M1 against MR1
-     - M3 against MR3
-     - Bias current
-     - Code for 13.3 mA
-   * - tt_1v20_27c
-     - -0.4%
-     - +5.7%
-     - 0.71 mA
-     - 8.03
-   * - ss_1v08_85c
-     - -2.2%
-     - +0.7%
-     - 0.69 mA
-     - 9.29
-   * - ss_1v08_m40c
-     - -2.0%
-     - +0.8%
-     - 0.68 mA
-     - 9.75
-   * - ff_1v32_m40c
-     - +4.1%
-     - +11.0%
-     - 0.72 mA
-     - 6.76
-   * - ss_1v08_m40c_bcs
-     - -2.0%
-     - +3.3%
-     - 0.68 mA
-     - 9.37
-
-M3 still runs up to 11% above its replica at ff_1v32_m40c, because its drain sits above its gate there while the
-drain of MR3 is its gate. Holding the drain of MR3 would take an amplifier, which the code range does not need. Over
-64 mismatch samples the trim now ends on codes 5 to 11 at the two corners, as the note "ITRIM range over 64
-mismatch samples" shows.
+`signoff sim sweeps/bias_dac.toml bias_dac_step --corner NAME --samples 0 --schematic`, run at each corner on
+24 December 2026, then needed codes 6.76 (ff_1v32_m40c) to 9.75 (ss_1v08_m40c) for 13.3 mA, and over 64 mismatch
+samples the trim ended on codes 5 to 11 (note ITRIM range over 64 mismatch samples). M3 still ran up to 11% above
+15 times its replica at ff_1v32_m40c, because its drain sat above its gate while MR3's drain was its gate. Holding
+MR3's drain, which the code range did not need then, is what the servoed bias later did.
