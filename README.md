@@ -99,8 +99,8 @@ and `signoff run signoff/kowtrim_lna.toml` (every row of the specification and t
 core, and the CTRIM and Rq faults), and then `make views-check`, which writes the typical views and reads them back
 against that sign-off's S21 and noise figure. The sign-off run named above took 30.0 minutes of wall time for both
 configurations on 8 cores, with nothing else running. A clean-clone run of .ci/run with an empty HOME, on commit
-f8a87a6 on a machine with 8 cores, ended on 25 December 2026 at 02:56 UTC after 31.0 minutes in all, of which
-`make test` took 1853 s, above the 30 minutes that CI aims at. The clean-clone run recorded before the held bias
+df811c0 on a machine with 8 cores, ended on 25 December 2026 at 03:49 UTC after 31.6 minutes in all, of which
+`make test` took 1892 s, above the 30 minutes that CI aims at. The clean-clone run recorded before the held bias
 and bias loop benches, on commit b8b77da, took 1235 s for `make test`. It gave SIGNOFF PASS on both configurations, with
 every figure equal to those of the two runs named above, and passed the typical views' check.
 
